@@ -1,0 +1,32 @@
+crisp-chop closed-loop gain 100, chopping, two input levels
+.include ../spice/crisp_chop.sp
+.include clocks.sp
+.include network.sp
+.option reltol=1e-5
+
+* Supply and input levels 2 mV apart
+vdd vdd 0 {vdd}
+vsig sig 0 pwl(0 0.299 500u 0.299 500.1u 0.301)
+rsource sig inp 10k
+
+* Gain 100 around mid-supply
+vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xnetwork out inn ref 0 gain100
+cload out 0 20p
+
+xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
+
+.control
+set num_threads=1
+tran 20n 1.8m
+
+* Write the waveform for the period averages
+let clock = v(phi1)
+let vin = v(sig)
+let out = v(out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata gain100.txt clock vin out
+.endc
+.end

@@ -1,0 +1,32 @@
+crisp-chop input offset, gain 100, chopping
+.include ../spice/crisp_chop.sp
+.include clocks.sp
+.include network.sp
+.option reltol=1e-5
+
+* Supply and input
+vdd vdd 0 {vdd}
+vsig sig 0 0.3
+rsource sig inp 10k
+
+* Gain 100 around mid-supply
+vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xnetwork out inn ref 0 gain100
+cload out 0 20p
+
+xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
+
+.control
+set num_threads=1
+tran 20n 2m
+
+* Write the waveform for the period averages
+let clock = v(phi1)
+let vid = v(sig) - v(inn)
+let out = v(out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata offset.txt clock vid out
+.endc
+.end

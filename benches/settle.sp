@@ -1,0 +1,32 @@
+crisp-chop settling, gain 10, 50 mV step, chopping
+.include ../spice/crisp_chop.sp
+.include clocks.sp
+.include network.sp
+.option reltol=1e-5
+
+* Supply and a 50 mV step that moves the output from vdd/2 - 0.25 V to vdd/2 + 0.25 V
+vdd vdd 0 {vdd}
+vsig sig 0 pwl(0 0.275 400u 0.275 400.1u 0.325)
+rsource sig inp 10k
+
+* Gain 10 around mid-supply
+vref ref 0 {0.3 - (vdd/2 - 0.3)/9}
+xnetwork out inn ref 0 gain10
+cload out 0 20p
+
+xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
+
+.control
+set num_threads=1
+tran 20n 2m
+
+* Write the waveform for the period averages
+let clock = v(phi1)
+let vin = v(sig)
+let out = v(out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata settle.txt clock vin out
+.endc
+.end

@@ -1,0 +1,27 @@
+crisp-chop supply current, gain 100, chopping
+.include ../spice/crisp_chop.sp
+.include clocks.sp
+.include network.sp
+
+* Supply and input
+vdd vdd 0 {vdd}
+vsig sig 0 0.3
+rsource sig inp 10k
+
+* Gain 100 around mid-supply
+vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xnetwork out inn ref 0 gain100
+cload out 0 20p
+
+xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
+
+.control
+set num_threads=1
+tran 20n 300u
+
+* Average over the last four whole chop periods
+meas tran isupply avg i(vdd) from=100u to=300u
+let iq = -isupply*1e6
+echo "iq_ua = $&iq"
+.endc
+.end

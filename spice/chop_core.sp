@@ -1,0 +1,8 @@
+* Chopper core
+.include chop_in.sp
+.include gm_stage.sp
+
+.subckt chop_core inp inn outp outn phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcm
+xchop inp inn gatep gaten phi1 phi1_b phi2 phi2_b vdd vss chop_in
+xstage gatep gaten outp outn vdd vss pbias vcn vcm cmfb cmfb gm_stage
+.ends chop_core
