@@ -26,7 +26,7 @@ let vid = v(sig) - v(inn)
 let out = v(out)
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=15
 wrdata offset.txt clock vid out
 .endc
 .end

@@ -26,7 +26,7 @@ let vin = v(sig)
 let out = v(out)
 set wr_singlescale
 set wr_vecnames
-option numdgt=10
+option numdgt=15
 wrdata settle.txt clock vin out
 .endc
 .end

@@ -16,12 +16,16 @@ from .measure import (
     settling,
     step_response,
 )
+from .noise import NoiseError, NoiseEstimate, NoiseSummary, chopped_path_noise, read_summary
 from .waveform import PiecewiseLinear, Waveform, WaveformError, check_stop, read_waveform
 
 __all__ = [
     "CHOP_PERIOD",
     "GainError",
     "MeasurementError",
+    "NoiseError",
+    "NoiseEstimate",
+    "NoiseSummary",
     "Offset",
     "PiecewiseLinear",
     "Settling",
@@ -30,10 +34,12 @@ __all__ = [
     "WaveformError",
     "check_stop",
     "chop_edges",
+    "chopped_path_noise",
     "gain_error",
     "moving_period_average",
     "offset",
     "period_means",
+    "read_summary",
     "read_waveform",
     "ripple",
     "settling",

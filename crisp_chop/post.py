@@ -16,6 +16,7 @@ from .measure import (
     ripple,
     settling,
 )
+from .noise import NoiseError, chopped_path_noise, read_summary
 from .waveform import WaveformError, check_stop, read_waveform
 
 COLUMNS = {
@@ -43,7 +44,7 @@ def _parse(argv):
         prog="crisp_chop.post",
         description="Print a bench's figures from the waveform that its deck wrote.",
     )
-    parser.add_argument("bench", choices=sorted(COLUMNS))
+    parser.add_argument("bench", choices=sorted(COLUMNS) + ["noise"])
     parser.add_argument("--period", type=float, default=CHOP_PERIOD,
                         help="nominal chop period in seconds (default 50e-6)")
     parser.add_argument("--gain", type=float,
@@ -52,6 +53,8 @@ def _parse(argv):
                         help="intended stop time of the transient in seconds")
     parser.add_argument("--periods", type=int,
                         help="whole chop periods to average (offset and gain100, default 4)")
+    parser.add_argument("--temp", type=float,
+                        help="noise: temperature in C (default $SIGNOFF_TEMP)")
     parser.add_argument("--file", type=Path,
                         help="waveform file (default $SIGNOFF_DIR/BENCH.txt)")
     arguments = parser.parse_args(argv)
@@ -75,6 +78,17 @@ def _parse(argv):
             parser.error(f"--periods must be at least {MIN_PERIODS[bench]} for {bench}")
     elif arguments.periods is not None:
         parser.error(f"--periods does not apply to {bench}")
+    if bench == "noise":
+        if arguments.temp is None:
+            temp = os.environ.get("SIGNOFF_TEMP")
+            if temp is None:
+                parser.error("noise needs --temp or $SIGNOFF_TEMP")
+            try:
+                arguments.temp = float(temp)
+            except ValueError:
+                parser.error(f"$SIGNOFF_TEMP is not a number: {temp!r}")
+    elif arguments.temp is not None:
+        parser.error(f"--temp does not apply to {bench}")
     if arguments.file is None:
         arguments.file = Path(os.environ.get("SIGNOFF_DIR") or ".") / f"{bench}.txt"
     return arguments
@@ -139,6 +153,24 @@ def _gain100(wave, arguments, report):
 MEASUREMENTS = {"offset": _offset, "settle": _settle, "gain100": _gain100}
 
 
+def _noise(arguments, report):
+    summary = read_summary(arguments.file)
+    report(
+        f"{len(summary.devices)} devices at {summary.frequency / 1e3:.6g} kHz, "
+        f"gain {summary.gain:.6g} from the input"
+    )
+    estimate = chopped_path_noise(summary, arguments.temp)
+    report(
+        f"chopped path carries {estimate.share * 100:.3g} % of the output noise power, "
+        f"{estimate.added_ohm / 1e3:.6g} kohm of degeneration added at {arguments.temp:g} C"
+    )
+    return [
+        ("input_nv", estimate.total * 1e9),
+        ("chopped_nv", estimate.chopped * 1e9),
+        ("added_nv", estimate.added * 1e9),
+    ]
+
+
 def main(argv=None):
     arguments = _parse(argv)
     bench = arguments.bench
@@ -146,6 +178,17 @@ def main(argv=None):
 
     def report(message):
         print(f"{bench}: {message}", file=sys.stderr, flush=True)
+
+    if bench == "noise":
+        try:
+            report(f"reading {path}")
+            figures = _noise(arguments, report)
+        except NoiseError as error:
+            print(f"crisp_chop.post: noise: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures:
+            print(f"{name} = {value + 0.0:.6g}", flush=True)
+        return 0
 
     try:
         # Read and check the waveform

@@ -389,6 +389,63 @@ def uneven_case(name, rng, lengths):
     }
 
 
+def noise_lines(devices, gain, extra=()):
+    """A noise summary as ngspice prints it, with flicker and thermal sub-entries."""
+    output = math.sqrt(sum(value * value for _, value in devices))
+    lines = ["degeneration_ohm = 30000", "frequency = 2.000000000000e+04"]
+    lines.append(f"inoise_spectrum = {output / gain:.12e}")
+    for name, value in devices:
+        if name.startswith("m."):
+            lines.append(f"onoise.{name} = {value:.12e}")
+            lines.append(f"onoise.{name}.1overf = {value * 0.6:.12e}")
+            lines.append(f"onoise.{name}.id = {value * 0.8:.12e}")
+        else:
+            lines.append(f"onoise_{name} = {value:.12e}")
+            lines.append(f"onoise_{name}_thermal = {value:.12e}")
+    lines.extend(extra)
+    lines.append(f"onoise_spectrum = {output:.12e}")
+    return lines
+
+
+def noise_cases(expected):
+    """Chopped-path devices against the rest, with known input-referred answers."""
+    gain = 0.25
+    chopped = [
+        ("m.xdut.xcore.xstage.xloadp.msky130_fd_pr__nfet_01v8", 30e-9),
+        ("m.xdut.xcore.xstage.xloadn.msky130_fd_pr__nfet_01v8", 40e-9),
+        ("m.xdut.xchop.xn1p.msky130_fd_pr__nfet_01v8", 12e-9),
+        ("r.xdut.xcore.xstage.xdegp.rend1", 9e-9),
+    ]
+    others = [
+        ("m.xdut.xint.xmirror.msky130_fd_pr__nfet_01v8", 84e-9),
+        ("m.xdut.xinput.xinp.msky130_fd_pr__pfet_01v8_lvt", 5e-9),
+        ("r.xnetwork.x1.x1.xr.rbody", 1e-9),
+    ]
+    write_case("noise_summary", noise_lines(chopped + others, gain))
+    chopped_power = sum(value * value for _, value in chopped)
+    added = math.sqrt(4 * 1.380649e-23 * (27 + 273.15) * 2 * 30000)
+    expected["noise_summary"] = {
+        "temp": 27.0,
+        "chopped_nv": math.sqrt(chopped_power) / gain * 1e9,
+        "added_nv": added * 1e9,
+        "input_nv": math.hypot(math.sqrt(chopped_power) / gain, added) * 1e9,
+    }
+
+    # Drop one device so that the contributions no longer add up
+    lines = noise_lines(chopped + others, gain)
+    kept = [line for line in lines if "xint.xmirror" not in line]
+    write_case("noise_missing_device", kept)
+
+    # Give the degeneration body noise of its own
+    write_case("noise_noisy_body", noise_lines(chopped + others + [("r.xdut.xcore.xstage.xdegn.rbody", 1e-9)], gain))
+
+    # Break a number
+    lines = noise_lines(chopped + others, gain)
+    lines[5] = lines[5].replace("e-", "x-", 1)
+    write_case("noise_garbled", lines)
+    expected["noise_garbled"] = {"line": 7}
+
+
 def main():
     rng = np.random.default_rng(20)
     expected = {}
@@ -489,6 +546,9 @@ def main():
     lines[row] = "".join(f" {field:>16} " for field in fields)
     write_case("garbled", lines)
     expected["garbled"] = {"line": row + 2, "field": fields[3]}
+
+    print("noise summaries")
+    noise_cases(expected)
 
     # Write the answers
     text = [BANNER]

@@ -1,0 +1,76 @@
+crisp-chop integrator loop and output range, choppers frozen in phase 1
+.include ../spice/bias.sp
+.include ../spice/input_stage.sp
+.include ../spice/output_stage.sp
+.include ../spice/chop_core.sp
+.include ../spice/chop_out.sp
+.include ../spice/integrator.sp
+.include ../spice/wire_loads.sp
+.param phase=1
+.include frozen.sp
+.include network.sp
+
+* Supply and input
+vdd vdd 0 {vdd}
+vss vss 0 0
+vsig sig 0 0.3
+rsource sig inp 10k
+
+* Gain 100 around mid-supply
+vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xnetwork out inn ref 0 gain100
+cload out 0 20p
+
+* Amplifier as in crisp_chop, with a wideband offset source and the integrator loop opened
+xbias vdd vss pbias vcm vcn bias
+voffset inp inp_stage 0
+xinput inp_stage inn n1 vdd vss pbias input_stage
+xoutput n1 out vdd vss pbias output_stage
+xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcm chop_core
+xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd vss chop_out
+xint intp minus intn n1 vdd vss pbias integrator
+
+* Series voltage and shunt current injection at the inverting input
+vinject minus intn dc 0 ac 1
+iinject 0 minus dc 0 ac 0
+
+.control
+set num_threads=1
+op
+echo "n1_v = $&v(n1)"
+echo "integrator_v = $&v(xint.output)"
+
+* Inject a voltage, then a current
+ac dec 20 1 1g
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 1
+ac dec 20 1 1g
+
+* Combine both injections into the loop gain
+let voltage_ratio = -ac1.v(intn)/ac1.v(minus)
+let current_ratio = ac2.vinject#branch/(1 - ac2.vinject#branch)
+let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+meas ac unity when loop_db=0 fall=last
+meas ac phase_unity find loop_phase at=unity
+let unity_mhz = unity/1e6
+let pm_deg = 180 + phase_unity
+echo "unity_mhz = $&unity_mhz"
+echo "pm_deg = $&pm_deg"
+
+* Sweep the wideband offset that the integrator must cancel
+dc voffset -10m 10m 0.1m
+let residual = abs(v(inp) - v(inn))
+let swing = v(xint.output) - v(n1)
+meas dc offset_low when residual=10u fall=1
+meas dc offset_high when residual=10u rise=last
+meas dc swing_low find swing at=offset_low
+meas dc swing_high find swing at=offset_high
+* Take the negative end as the range down and the positive end as the range up
+let range_down_v = (abs(swing_low) - swing_low)/2 + (abs(swing_high) - swing_high)/2
+let range_up_v = (abs(swing_low) + swing_low)/2 + (abs(swing_high) + swing_high)/2
+echo "range_down_v = $&range_down_v"
+echo "range_up_v = $&range_up_v"
+.endc
+.end
