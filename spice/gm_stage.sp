@@ -13,8 +13,8 @@ xpairp drainp gatep sourcep vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=
 xpairn drainn gaten sourcen vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xpairp
 
 * PMOS cascodes
-xcascp outn vss drainp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lifts gm3 R3 above the pair's own gm ro, gate at vss leaves the pair 0.3 V
-xcascn outp vss drainn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xcascp
+xcascp outn vss drainp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lifts gm3 R3 above the pair's own gm ro, W=12 trades pair headroom against Cp
+xcascn outp vss drainn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xcascp
 
 * NMOS cascoded loads
 xncascp outn vcn loadp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt leaves the load 0.2 V under vcn, L=2 for output resistance
@@ -25,11 +25,12 @@ xloadn loadn nload vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=2
 * common-mode feedback
 xcmtaila cmtaila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit
 xcmtailb cmtailb pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit
-xsensep vss outp cmtaila vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate keeps Cp low
-xrefa cmfb vcm cmtaila vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xsensep
-xsensen vss outn cmtailb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xsensep
-xrefb cmfb vcm cmtailb vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xrefa
+xsensep vss outp cmtaila vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ smallest gate on the outputs keeps Cp low
+xrefa cmfb vcm cmtaila vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xsensep
+xsensen vss outn cmtailb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsensep
+xrefb cmfb vcm cmtailb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrefa
 xcmdiode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA at balance sets 1.5 uA in each load
+
 * Seed the degenerated sources, because res_xhigh_po's voltage coefficient
 * lets the operating-point search settle on a false solution far outside the rails.
 .nodeset v(tail)=1.0 v(sourcep)=0.95 v(sourcen)=0.95

@@ -1,0 +1,36 @@
+# crisp-chop benches, tests and sign-off
+
+CONFIG := signoff/crisp_chop.toml
+CORNER ?= tt
+PHASE ?= 1
+RAMP ?= 1u
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all test cases signoff supply offset loop settle gain100 integrator cmfb startup noise resistors clean
+
+all: test signoff
+
+# Python measurement tests
+test:
+	python3 -m pytest -q tests
+
+# Regenerate the synthetic waveform cases
+cases:
+	cd tests/cases && python3 make_cases.py
+
+# Whole sign-off at every corner
+signoff:
+	signoff run $(CONFIG)
+
+# One bench at one corner
+supply offset settle gain100 integrator cmfb noise resistors:
+	$(SIM) $@ --corner $(CORNER)
+
+loop:
+	$(SIM) loop --corner $(CORNER) --at phase=$(PHASE)
+
+startup:
+	$(SIM) startup --corner $(CORNER) --at ramp=$(RAMP)
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+crisp-chop gm-stage output capacitance switched by chop_out
+.include ../spice/bias.sp
+.include ../spice/chop_core.sp
+.include ../spice/chop_out.sp
+
+* Supply, input and the integrator's input level
+vdd vdd 0 {vdd}
+vsig sig 0 0.3
+rsource sig inp 10k
+rinn sig inn 10k
+vintegrator intp 0 0.385
+rintegrator intp intn 1
+
+* Clocks with both phases off, so that only the stage side is seen
+vphi1 phi1 0 0
+vphi1b phi1_b 0 {vdd}
+vphi2 phi2 0 0
+vphi2b phi2_b 0 {vdd}
+
+xbias vdd 0 pbias vcm vcn bias
+xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd 0 pbias vcn vcm chop_core
+xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd 0 chop_out
+cwire_stagep stagep 0 15f
+cwire_stagen stagen 0 15f
+
+* Probe each output with a small AC current
+iprobe 0 stagep dc 0 ac 1
+
+.control
+set num_threads=1
+op
+echo "stage_v = $&v(stagep)"
+ac lin 1 100k 100k
+let admittance = 1/v(stagep)
+let cp_ff = imag(admittance)/(2*pi*100e3)*1e15
+let r3_mohm = 1/(4*20e3*cp_ff*1e-15)/1e6
+echo "cp_ff = $&cp_ff"
+echo "r3_limit_mohm = $&r3_mohm"
+.endc
+.end
