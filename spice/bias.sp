@@ -1,18 +1,29 @@
 * crisp-chop bias reference
-.subckt bias vdd vss pbias
+.subckt bias vdd vss pbias vcm vcn
 
-* PMOS mirror
-xmp_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit source copy, sets pbias for 0.5 uA
-xmp_half ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, feeds the diode branch at 0.25 uA
+* Mirror the loop current
+xmp_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit device, so every block copies 0.5 uA from pbias
+xmp_half ngate pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, about 0.28 uA into the NMOS diode
 
-* NMOS pair and resistor
-xmn_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 0.25 uA
-xmn_wide pbias ngate nsrc vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 8x the diode, density ratio 4 with the 2:1 mirror
-xres nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=110 $ sets 0.5 uA as n*UT*ln(4)/R
+* Set the current with the NMOS pair and resistor
+xmn_diode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 0.28 uA
+xmn_wide pbias ngate nsrc vss sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ eight times the diode at nearly twice its current, density ratio about 4.5
+xres nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=110 $ 110 kohm takes the 55 mV Vgs difference to 0.5 uA
 
-* start-up
-xmp_pull1 pullmid ngate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak pull-up, high Vt and long L to limit standing current
-xmp_pull2 kick ngate pullmid vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second half of the weak pull-up
-xmn_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x the diode, outsinks the pull-up at every corner
-xmn_kick pbias kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pbias down while the reference is off
+* Bias the NMOS cascodes
+xmp_cn vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, same current as xmp_half
+xmn_cn vcn vcn cnsrc vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular Vt near the cascode density, its Vgs falls with temperature as fast as the cascode's
+xres_cn cnsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=370 $ 0.1 V, tops up the load Vds to 0.21 to 0.26 V over corners
+
+* Follow vcn down to the output common mode
+xmn_cm vdd vcn vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for deep weak inversion, sits 0.34 V below vcn at tt
+xmn_cmsink vcm ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of the diode current, about 30 nA
+
+* Start the loop
+* The pull-up gates sit on vcn, not ngate, because the higher gate cuts their standing current to 8 nA at tt.
+xmp_pull1 pull1 vcn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and longest bin, three in series keep the standing current under 50 nA
+xmp_pull2 pull2 vcn pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmp_pull1
+xmp_pull3 kick vcn pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmp_pull1
+xmn_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the diode, still sinks far more than the pull-up once ngate rises
+xmn_kick pbias kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, it only has to pull pbias down while the loop is off
 .ends bias
