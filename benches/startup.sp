@@ -19,8 +19,8 @@ xcm_ref_b nload vcm cm_tail_b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as
 xcm_diode nload nload 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 uA from both tails sets 1.5 uA in each load
 
 * Stack the NMOS cascodes on their loads
-xcascode_p vdd vcn load_p 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode_n vdd vcn load_n 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcascode_p vdd vcn load_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode_n vdd vcn load_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_p load_p nload 0 0 sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xload_n load_n nload 0 0 sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 

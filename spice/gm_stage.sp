@@ -17,8 +17,8 @@ xcascp outn vss drainp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 
 xcascn outp vss drainn vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xcascp
 
 * NMOS cascoded loads
-xncascp outn vcn loadp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt leaves the load 0.2 V under vcn, L=2 for output resistance
-xncascn outp vcn loadn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xncascp
+xncascp outn vcn loadp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt leaves the load 0.2 V under vcn, small gate keeps Cp low
+xncascn outp vcn loadn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xncascp
 xloadp loadp nload vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three times the CMFB diode, long L for output resistance
 xloadn loadn nload vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xloadp
 
