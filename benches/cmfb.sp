@@ -42,7 +42,14 @@ iinject 0 nload dc 0 ac 0
 
 .control
 set num_threads=1
+
+* Refuse a false operating point
 op
+if abs(v(xcore.xstage.sourcep)) > v(vdd) or abs(v(xcore.xstage.sourcen)) > v(vdd)
+  echo "error: the gm stage operating point lies outside the rails"
+  quit
+end
+
 let common_mode = (v(stagep) + v(stagen))/2
 echo "common_mode_v = $&common_mode"
 

@@ -36,7 +36,14 @@ iinject 0 minus dc 0 ac 0
 
 .control
 set num_threads=1
+
+* Refuse a false operating point
 op
+if abs(v(xcore.xstage.sourcep)) > v(vdd) or abs(v(xcore.xstage.sourcen)) > v(vdd)
+  echo "error: the gm stage operating point lies outside the rails"
+  quit
+end
+
 echo "n1_v = $&v(n1)"
 echo "integrator_v = $&v(xint.output)"
 

@@ -25,7 +25,14 @@ cintegrator xdut.xint.output 0 1e-18
 
 .control
 set num_threads=1
+
+* Refuse a false operating point
 op
+if abs(v(xdut.xcore.xstage.sourcep)) > v(vdd) or abs(v(xdut.xcore.xstage.sourcen)) > v(vdd)
+  echo "error: the gm stage operating point lies outside the rails"
+  quit
+end
+
 
 * Report the pairs' headroom
 let input_vsd = v(xdut.xinput.tail) - v(xdut.n1)

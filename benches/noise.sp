@@ -25,8 +25,15 @@ xcopy copy 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=5
 
 .control
 set num_threads=1
-option numdgt=12
+
+* Refuse a false operating point
 op
+if abs(v(xdut.xcore.xstage.sourcep)) > v(vdd) or abs(v(xdut.xcore.xstage.sourcen)) > v(vdd)
+  echo "error: the gm stage operating point lies outside the rails"
+  quit
+end
+
+option numdgt=12
 let degeneration_ohm = -0.05/i(vcopy)
 echo "degeneration_ohm = $&degeneration_ohm" > noise.txt
 

@@ -33,6 +33,11 @@ foreach celsius -40 27 85
   echo "high_mohm_$tag = $&high_mohm"
   echo "bias_kohm_$tag = $&bias_kohm"
   echo "vcn_kohm_$tag = $&vcn_kohm"
+  set rz_$tag = "$&high_mohm"
 end
+
+* Rz's mean coefficient from -40 to 85 C
+let rz_tempco_ppm = ($rz_85 - $rz_m40)/$rz_27/125*1e6
+echo "rz_tempco_ppm = $&rz_tempco_ppm"
 .endc
 .end

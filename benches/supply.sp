@@ -17,6 +17,14 @@ xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 
 .control
 set num_threads=1
+
+* Refuse a false operating point
+op
+if abs(v(xdut.xcore.xstage.sourcep)) > v(vdd) or abs(v(xdut.xcore.xstage.sourcen)) > v(vdd)
+  echo "error: the gm stage operating point lies outside the rails"
+  quit
+end
+
 tran 20n 300u
 
 * Average over the last four whole chop periods

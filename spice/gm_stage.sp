@@ -31,7 +31,9 @@ xsensen vss outn cmtailb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29
 xrefb cmfb vcm cmtailb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xrefa
 xcmdiode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA at balance sets 1.5 uA in each load
 
-* Seed the degenerated sources, because res_xhigh_po's voltage coefficient
-* lets the operating-point search settle on a false solution far outside the rails.
-.nodeset v(tail)=1.0 v(sourcep)=0.95 v(sourcen)=0.95
+* Seed every internal node, because res_xhigh_po's voltage coefficient lets the
+* operating-point search settle on a false solution far outside the rails.
+.nodeset v(tail)=1.0 v(sourcep)=0.95 v(sourcen)=0.95 v(drainp)=0.75 v(drainn)=0.75
+.nodeset v(outp)=0.4 v(outn)=0.4 v(loadp)=0.22 v(loadn)=0.22 v(cmtaila)=1.05 v(cmtailb)=1.05
+.nodeset v(cmfb)=0.6 v(nload)=0.6
 .ends gm_stage
