@@ -228,7 +228,7 @@ def _step_windows(edges, instant, before, after):
     return (edges[last - before], edges[last]), (edges[-after - 1], edges[-1])
 
 
-def _step(time, clock, vin, out, period, before, after):
+def _step(time, clock, vin, out, period, before, after, inverted_ok=False):
     edges = chop_edges(time, clock, period)
     measured = (edges[-1] - edges[0]) / (edges.size - 1)
     source = PiecewiseLinear(time, vin)
@@ -277,7 +277,7 @@ def _step(time, clock, vin, out, period, before, after):
         before=tuple(float(edge) for edge in window_before),
         after=tuple(float(edge) for edge in window_after),
     )
-    if np.sign(step.output_step) != np.sign(step.input_step):
+    if not inverted_ok and np.sign(step.output_step) != np.sign(step.input_step):
         raise MeasurementError(
             f"inverted step: vin steps by {step.input_step * 1e3:+.4g} mV "
             f"but out by {step.output_step * 1e3:+.4g} mV"
@@ -335,6 +335,10 @@ def settling(time, clock, vin, out, period=CHOP_PERIOD, band=SETTLING_BAND):
 
 
 def gain_error(time, clock, vin, out, gain, period=CHOP_PERIOD, periods=4):
-    """Step gain error from whole-period means before and after the step of vin."""
-    step, _ = _step(time, clock, vin, out, period, before=periods, after=periods)
+    """Step gain error from whole-period means before and after the step of vin.
+
+    An inverted step is a gain error below -100 % rather than a refusal, because the
+    gain is still defined and an amplifier with the wrong sign must fail its row.
+    """
+    step, _ = _step(time, clock, vin, out, period, before=periods, after=periods, inverted_ok=True)
     return GainError(error=float(step.gain_error(gain)), gain=gain, step=step)

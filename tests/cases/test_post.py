@@ -56,6 +56,14 @@ def test_gain100_reads_signoff_dir(expected):
     assert printed["gain_error_pct"] == pytest.approx(abs(answer), abs=1e-4)
 
 
+def test_gain100_reports_an_inverted_step_as_gain_error():
+    run = post("gain100", "--gain", "10", "--periods", "2", "--file", str(CASES / "inverted_step.txt"))
+    assert run.returncode == 0, run.stderr
+    printed = figures(run)
+    assert printed["gain_error_signed_pct"] == pytest.approx(-199.98, abs=0.01)
+    assert printed["gain_error_pct"] == pytest.approx(199.98, abs=0.01)
+
+
 @pytest.mark.parametrize(
     "bench, name, extra, message",
     [
