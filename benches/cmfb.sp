@@ -43,7 +43,8 @@ iinject 0 nload dc 0 ac 0
 .control
 set num_threads=1
 
-* Refuse a false operating point
+* Check the operating point, then reset before the analysis,
+* because an operating point solved from an earlier one can land on a false solution
 op
 if abs(v(xcore.xstage.sourcep)) > v(vdd) or abs(v(xcore.xstage.sourcen)) > v(vdd)
   echo "error: the gm stage operating point lies outside the rails"
@@ -54,7 +55,9 @@ let common_mode = (v(stagep) + v(stagen))/2
 echo "common_mode_v = $&common_mode"
 
 * Inject a voltage, then a current
+reset
 ac dec 20 1 1g
+reset
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 20 1 1g

@@ -30,6 +30,9 @@ iprobe 0 stagep dc 0 ac 1
 set num_threads=1
 op
 echo "stage_v = $&v(stagep)"
+
+* Reset first, because an operating point solved from an earlier one can land on a false solution
+reset
 ac lin 1 100k 100k
 let admittance = 1/v(stagep)
 let cp_ff = imag(admittance)/(2*pi*100e3)*1e15

@@ -37,7 +37,8 @@ iinject 0 minus dc 0 ac 0
 .control
 set num_threads=1
 
-* Refuse a false operating point
+* Check the operating point, then reset before every analysis,
+* because an operating point solved from an earlier one can land on a false solution
 op
 if abs(v(xcore.xstage.sourcep)) > v(vdd) or abs(v(xcore.xstage.sourcen)) > v(vdd)
   echo "error: the gm stage operating point lies outside the rails"
@@ -48,7 +49,9 @@ echo "n1_v = $&v(n1)"
 echo "integrator_v = $&v(xint.output)"
 
 * Inject a voltage, then a current
+reset
 ac dec 20 1 1g
+reset
 alter @vinject[acmag] = 0
 alter @iinject[acmag] = 1
 ac dec 20 1 1g
@@ -67,6 +70,7 @@ echo "unity_mhz = $&unity_mhz"
 echo "pm_deg = $&pm_deg"
 
 * Sweep the wideband offset that the integrator must cancel
+reset
 dc voffset -10m 10m 0.1m
 let residual = abs(v(inp) - v(inn))
 let swing = v(xint.output) - v(n1)

@@ -26,13 +26,13 @@ cintegrator xdut.xint.output 0 1e-18
 .control
 set num_threads=1
 
-* Refuse a false operating point
+* Check the operating point, then reset before every analysis,
+* because an operating point solved from an earlier one can land on a false solution
 op
 if abs(v(xdut.xcore.xstage.sourcep)) > v(vdd) or abs(v(xdut.xcore.xstage.sourcen)) > v(vdd)
   echo "error: the gm stage operating point lies outside the rails"
   quit
 end
-
 
 * Report the pairs' headroom
 let input_vsd = v(xdut.xinput.tail) - v(xdut.n1)
@@ -43,6 +43,7 @@ echo "n1_v = $&v(xdut.n1)"
 echo "integrator_v = $&v(xdut.xint.output)"
 
 * Sweep the open-loop gain into 20 pF
+reset
 ac dec 20 0.1 100meg
 let gain = -v(out)/v(inn)
 let gain_db = db(gain)
@@ -56,10 +57,13 @@ echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
 
 * Hold n1 and compare the chopped path with the wideband path
+reset
 alter chold capacitance = 1e3
 ac dec 10 1e-5 1meg
 let total = mag(i(vsense))
 let gm3_r3 = mag(v(xdut.intp) - v(xdut.intn))
+reset
+alter chold capacitance = 1e3
 alter cintegrator capacitance = 1e3
 ac dec 10 1e-5 1meg
 let wide = mag(i(vsense))

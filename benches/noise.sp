@@ -26,7 +26,8 @@ xcopy copy 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=5
 .control
 set num_threads=1
 
-* Refuse a false operating point
+* Check the operating point, then reset before the analysis,
+* because an operating point solved from an earlier one can land on a false solution
 op
 if abs(v(xdut.xcore.xstage.sourcep)) > v(vdd) or abs(v(xdut.xcore.xstage.sourcen)) > v(vdd)
   echo "error: the gm stage operating point lies outside the rails"
@@ -38,6 +39,7 @@ let degeneration_ohm = -0.05/i(vcopy)
 echo "degeneration_ohm = $&degeneration_ohm" > noise.txt
 
 * Record every device's share of the gm-stage output noise at 20 kHz
+reset
 noise v(xdut.stagep, xdut.stagen) vsig lin 1 20k 20k 1
 print all >> noise.txt
 let frozen_nv = inoise_spectrum*1e9

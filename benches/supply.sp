@@ -18,14 +18,15 @@ xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 .control
 set num_threads=1
 
+* Keep only what the figures and the checks need
+save i(vdd) v(xdut.xcore.xstage.sourcep) v(xdut.xcore.xstage.sourcen) v(vdd)
+tran 20n 300u
+
 * Refuse a false operating point
-op
-if abs(v(xdut.xcore.xstage.sourcep)) > v(vdd) or abs(v(xdut.xcore.xstage.sourcen)) > v(vdd)
+if abs(v(xdut.xcore.xstage.sourcep)[0]) > v(vdd)[0] or abs(v(xdut.xcore.xstage.sourcen)[0]) > v(vdd)[0]
   echo "error: the gm stage operating point lies outside the rails"
   quit
 end
-
-tran 20n 300u
 
 * Average over the last four whole chop periods
 meas tran isupply avg i(vdd) from=100u to=300u
