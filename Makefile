@@ -6,7 +6,7 @@ PHASE ?= 1
 RAMP ?= 1u
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test cases signoff supply offset loop settle gain100 integrator cmfb startup noise resistors clean
+.PHONY: all test cases plots signoff supply offset loop settle gain100 integrator cmfb startup noise resistors clean
 
 all: test signoff
 
@@ -17,6 +17,10 @@ test:
 # Regenerate the synthetic waveform cases
 cases:
 	cd tests/cases && python3 make_cases.py
+
+# Datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	python3 -m crisp_chop.plots
 
 # Whole sign-off at every corner
 signoff:

@@ -56,6 +56,11 @@ let pm_deg = 180 + phase_ugf
 echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm_deg"
 
+* Write the open-loop response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt gain_db phase
+
 * Hold n1 and compare the chopped path with the wideband path
 reset
 alter chold capacitance = 1e3

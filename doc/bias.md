@@ -8,14 +8,14 @@ The bias block sets every current in crisp-chop. It is a beta-multiplier referen
 | --- | --- | --- |
 | vdd, vss | 1.8 V, 0 V | supply |
 | pbias | 1.150 V | PMOS mirror gates, all L=4: input tail W=12, output source W=20, gm tail W=12, CMFB tails 2 x W=2, integrator tail W=24, about 200 fF of wire |
-| vcm | 0.402 V | the two CMFB reference gates of the gm stage (pfet_01v8_lvt W=2 L=1) |
-| vcn | 0.739 V | the two NMOS cascode gates of the gm stage (nfet_01v8_lvt W=8 L=2 over nfet_01v8 W=12 L=8 loads) |
+| vcm | 0.402 V | the two CMFB reference gates of the gm stage (pfet_01v8_lvt W=1 L=1) |
+| vcn | 0.739 V | the two NMOS cascode gates of the gm stage (nfet_01v8_lvt W=4 L=1 over nfet_01v8 W=12 L=8 loads) |
 
 ## How it works
 
-The vcn branch is a half-unit copy of pbias (about 0.28 uA) into a regular-Vt nfet_01v8 diode (W=1 L=2) that sits on a 370 kohm res_high_po. The diode's Vgs falls with temperature at about the same rate as the cascode's Vgs, and the resistor adds 0.1 V. The cascode loads therefore keep 0.21 to 0.26 V of Vds at every corner.
+The vcn branch is a half-unit copy of pbias (about 0.28 uA) into a regular-Vt nfet_01v8 diode (W=1 L=2) that sits on a 370 kohm res_high_po. The diode's Vgs falls with temperature at about the same rate as the cascode's Vgs, and the resistor adds 0.1 V. The cascode loads therefore keep 0.20 to 0.25 V of Vds at every corner.
 
-vcm follows vcn down through a wide lvt source follower (W=20 L=1) that is biased at about 30 nA by a mirror of the NMOS diode. Because vcm moves with vcn, the cascode keeps 0.12 to 0.18 V of Vds when the outputs sit at vcm.
+vcm follows vcn down through a wide lvt source follower (W=20 L=1) that is biased at about 30 nA by a mirror of the NMOS diode. Because vcm moves with vcn, the NMOS cascode keeps its Vds when the outputs sit at vcm. vcm still rises by about 0.1 V from slow_cold to fast_hot, which leaves the gm_stage's PMOS cascodes only 0.21 V at fast_hot (see the design notes).
 
 The start-up senses the reference through ngate. While the loop is off, three long pfet_01v8 pull-ups (W=0.42 L=20 each, gates on vcn) raise the node kick, and xmn_kick then pulls pbias down into ngate. Once ngate rises, xmn_sense pulls kick low and the start-up lets go. The pull-ups then carry a standing current of 7.6 nA at tt, 0.1 nA at slow_cold and 41 nA at fast_hot. This current flows only from vdd to vss through xmn_sense, so it never enters the loop.
 
@@ -23,7 +23,7 @@ At tt the block draws 1.10 uA of its 1.5 uA budget. That is 0.78 uA in the loop,
 
 ## Operating point
 
-These figures come from the startup bench (`signoff sim signoff/crisp_chop.toml startup --corner CORNER --at ramp=1u`), schematic, and are read from its steady copy. The runs at ramp=1m give the same figures.
+These figures come from the startup bench in the sign-off run (`signoff run signoff/crisp_chop.toml`, schematic) and are read from its steady copy. The runs at ramp=1u and ramp=1m give the same figures.
 
 | Figure | tt | slow_cold | fast_hot |
 | --- | --- | --- | --- |
@@ -32,35 +32,27 @@ These figures come from the startup bench (`signoff sim signoff/crisp_chop.toml 
 | pbias_v (V) | 1.150 | 0.822 | 1.454 |
 | vcm_v (V) | 0.402 | 0.350 | 0.451 |
 | vcn_v (V) | 0.739 | 0.766 | 0.723 |
-| Cascode load Vds, load_vds_v (V) | 0.239 | 0.218 | 0.259 |
+| Cascode load Vds, load_vds_v (V) | 0.221 | 0.197 | 0.245 |
 
 The current moves with temperature because the Vgs difference is proportional to absolute temperature, and it also follows the resistor corner. All three corners stay well inside 0.5 to 2 times the 0.5 uA design value.
-
-A scratch operating point of gm_stage.sp on this bias, with both gates at 0.3 V (plain ngspice, not a signoff run), gave the following output side.
-
-| Figure | tt | slow_cold | fast_hot |
-| --- | --- | --- | --- |
-| Load Vds (V) | 0.233 | 0.212 | 0.254 |
-| NMOS cascode Vds (V) | 0.150 | 0.119 | 0.180 |
-| PMOS cascode Vsd (V) | 0.363 | 0.544 | 0.205 |
-
-Each of these is at least 1.5 times the device's vdsat.
 
 ## Start-up
 
 The startup bench ramps vdd from 0 V to the corner's supply over `ramp`. It then prints `start_us`, the time after the end of the ramp at which the unit-copy current enters 1 % of its working-state current for good. The working-state current is not the final value of the same ramp. Instead, a second, independent copy of the bias on a steady supply is brought into its working state by a `.nodeset`. Without this, a reference stuck at zero current would appear settled at once. If that current lies outside 0.25 to 1 uA, or if the ramped copy ends outside the 1 % band, the bench prints a line starting with `error:` and no `start_us`. A reference that settles before a slow ramp ends counts as 0. The limit is 100 us.
 
+These figures come from the same sign-off run.
+
 | Corner | start_us at ramp=1u | start_us at ramp=1m |
 | --- | --- | --- |
-| tt | 2.80 | 0 |
-| slow_cold | 6.89 | 0 |
-| fast_hot | 3.04 | 0 |
+| tt | 3.23 | 0 |
+| slow_cold | 6.45 | 0 |
+| fast_hot | 2.88 | 0 |
 
 At ramp=1m the current enters the band at about 0.95 ms, before the ramp ends.
 
 ## Dead-reference test
 
-To check that the bench catches a reference that never starts, xmp_pull1 to xmp_pull3, xmn_sense and xmn_kick were deleted from a scratch copy of the bias. The run.sp that `signoff sim` left for each point was then run with plain ngspice on that copy.
+To check that the bench catches a reference that never starts (on the first cut of the bench, whose gm-stage load copies were since resized to match gm_stage), xmp_pull1 to xmp_pull3, xmn_sense and xmn_kick were deleted from a scratch copy of the bias. The run.sp that `signoff sim` left for each point was then run with plain ngspice on that copy.
 
 | Corner | Ramp | Result |
 | --- | --- | --- |
@@ -75,7 +67,7 @@ At slow_cold the loop stays at zero current (0.09 nA in the ramped copy), and th
 
 ## Resistors
 
-The resistors bench (`signoff sim signoff/crisp_chop.toml resistors --corner tt`, schematic) drives each resistor with 0.1 V at -40, 27 and 85 C.
+The resistors bench (`signoff run signoff/crisp_chop.toml`, tt, schematic) drives each resistor with 0.1 V at -40, 27 and 85 C.
 
 | Resistor | -40 C | 27 C | 85 C |
 | --- | --- | --- | --- |
@@ -94,4 +86,4 @@ ngspice drops the temperature coefficient of res_xhigh_po, whose body is a behav
 | The start-up drew 59 nA at tt and 186 nA at fast_hot | Its pull-ups had their gates on ngate, so they saw 1.3 to 1.5 V of Vsg in the working state | Gates moved to vcn, three W=0.42 L=20 devices in series (7.6 nA at tt, 41 nA at fast_hot). xmn_sense was cut from W=16 to W=2, which also brought start_us at tt from 4.5 to 2.8 us |
 | The load Vds rose from 0.20 to 0.29 V between slow_cold and fast_hot, leaving 0.11 V on the cascode | The first vcn tried was an lvt cascode replica on a resistor, and that resistor drop is proportional to absolute temperature | Regular-Vt diode whose Vgs tracks the cascode's, with only 0.1 V from the resistor |
 | vcm fell from 0.46 to 0.35 V between slow_cold and fast_hot, leaving about 0.1 V on the cascode | The first vcm tried was a grounded lvt diode, whose Vgs falls with temperature | vcm follows vcn through a source follower |
-| ngspice stopped with `Fatal: Pclm = ... is not positive` for pfet_01v8 W=0.42 L=20 at ss | A hand run without `set ngbehavior=hsa` | signoff's .spiceinit sets hsa. For hand runs, set SPICE_USERINIT_DIR to the `spice` folder of a signoff run |
+| ngspice stopped with `Fatal: Pclm = ... is not positive` for pfet_01v8 W=0.42 L=20 at ss | The kit's model bin for that size has a negative Pclm at ss, which ngspice rejects unless `ngbehavior=hsa` is set | signoff's .spiceinit sets hsa. For a hand run of a signoff deck, copy `build/signoff/NAME/spice/.spiceinit` into the run folder |

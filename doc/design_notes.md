@@ -37,11 +37,20 @@ operating point is solved with the chopped path connected.
 
 Under the sign-off header the operating point of the whole amplifier put the gm_stage source
 node at -1.8e9 V and a stage output at 2.46 V. res_xhigh_po's resistance has a voltage
-coefficient that turns negative far outside the rails, and Newton's search found that branch.
-gm_stage now carries a `.nodeset` on its tail and source nodes, which seeds the search near the
-real solution. The loop, integrator and cmfb benches print operating-point voltages (gm_vsd_v,
-n1_v, common_mode_v) that show whether the solution is the real one, and a false one in a
-transient bench shows as a failed figure.
+coefficient that turns negative far outside the rails, and ngspice's gmin stepping found that
+branch. Three changes keep every bench on the real solution:
+
+- gm_stage carries a `.nodeset` on each of its internal nodes.
+- The configuration sets `gminsteps=0`, so that an operating point that direct iteration
+  cannot find is found by source stepping.
+- A bench that follows an `op` with another analysis calls `reset` first. An operating point
+  solved from an earlier solution by source stepping landed on the false branch again (the
+  common-mode loop read 68 degrees instead of 97 at slow_cold, and an offset transient stalled
+  at its first point).
+
+Each bench checks the gm_stage source nodes against the rails and prints an `error:` line and
+no figure when they lie outside, so a false solution fails its row instead of passing with
+nonsense figures.
 
 ## Waveform rows with equal times
 
