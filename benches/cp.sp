@@ -23,8 +23,10 @@ xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd 0 chop_out
 cwire_stagep stagep 0 15f
 cwire_stagen stagen 0 15f
 
-* Probe each output with a small AC current
-iprobe 0 stagep dc 0 ac 1
+* Drive the outputs differentially, as a chop_out swap does
+* A common-mode probe would also excite the common-mode loop, whose response then reads as capacitance.
+iprobep 0 stagep dc 0 ac 1
+iproben stagen 0 dc 0 ac 1
 
 .control
 set num_threads=1

@@ -13,10 +13,10 @@ xres nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=110 $ 110 kohm takes the 55
 * Bias the NMOS cascodes
 xmp_cn vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, same current as xmp_half
 xmn_cn vcn vcn cnsrc vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular Vt near the cascode density, its Vgs falls with temperature as fast as the cascode's
-xres_cn cnsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=370 $ 0.1 V, tops up the load Vds to 0.21 to 0.26 V over corners
+xres_cn cnsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 0.07 V, tops up the load Vds to 0.19 to 0.21 V over corners
 
 * Follow vcn down to the output common mode
-xmn_cm vdd vcn vcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for deep weak inversion, sits 0.34 V below vcn at tt
+xmn_cm vdd vcn vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sits 0.34 V below vcn, which centres the gm-stage outputs between both cascodes\' limits
 xmn_cmsink vcm ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of the diode current, about 30 nA
 
 * Start the loop

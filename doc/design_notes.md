@@ -15,8 +15,7 @@ slow_cold. Both pairs and every PMOS current source now use pfet_01v8_lvt with b
 With vcn at 0.6 V the NMOS cascodes left their loads only 94 mV of Vds, the loads ran in triode,
 and the frozen-chopper loop bench read gm3 R3 = 236 against the 1500 that the offset budget
 needs. The cascodes became nfet_01v8_lvt W=8 L=2, vcn was raised to 0.7 V, and PMOS cascodes
-were added on the pair's drains so that gm3 R3 is no longer capped by the pair's own gm ro. The
-loop bench now reads gm3 R3 = 2450 at tt.
+were added on the pair's drains so that gm3 R3 is no longer capped by the pair's own gm ro.
 
 ## Chopped-path gain ratio short of 2000
 
@@ -67,9 +66,36 @@ signal frequency, 100 Hz, where it is 200 times smaller. The bench now sums only
 gm_stage and chop_out devices (crisp_chop.noise), which reads 155 nV/rtHz before the
 degeneration's 4kTR is added. This is still above the 80 nV/rtHz stretch row.
 
-## Cp above 75 fF
+## Cp read through the common-mode loop
 
-The first gm_stage presented 77.7 fF on each output to chop_out with its estimated wire load,
-over the 75 fF that the R3 budget allows. The PMOS cascodes went from W=16 to W=12 and the
-common-mode sense devices from W=2 to W=1, which brings Cp to 72.2 fF. The narrower cascode
-costs the pair 15 mV of source-drain voltage and brings gm3 R3 from 2581 to 2450.
+The first cp bench probed one gm_stage output with an AC current and read 77.7 fF, over the
+75 fF that the R3 budget allows. The PMOS cascodes were narrowed and the common-mode sense
+devices went from W=2 to W=1, and later resizing moved the figure between 57 fF and 184 fF in
+ways that did not follow the devices' own capacitances. The cause was the probe. A current into
+one output is half common mode, and the common-mode loop's response to it read as capacitance.
+The bench now drives the two outputs with equal and opposite currents, as a chop_out swap does,
+and reads a flat capacitance from 1 kHz to 10 MHz (51.7 fF at tt for the cascode sizes of that
+run).
+
+## gm3 R3 short at fast_hot
+
+With the first cascode sizes the loop bench read gm3 R3 = 655 and a gain ratio of 680 at
+fast_hot, against 1500 and 2000. The gm_stage stack (pair, PMOS cascode, NMOS cascode, load)
+has only 0.83 V between the pair's source and ground at fast_hot, because the input common mode
+is 0.3 V and the threshold voltages are low. The PMOS cascode kept 0.21 V against a Vdsat of
+0.13 V, and its gm ro fell to 27. Each attempt below was one loop-bench run at fast_hot, phase 1,
+schematic, with gm3 R3 as the figure:
+
+| attempt | change | gm3 R3 at fast_hot |
+|---|---|---|
+| 1 | PMOS cascodes W=24 L=2 | 775 |
+| 2 | PMOS cascodes W=24 L=4 and pair W=80 L=4 | 919 |
+| 3 | output common mode lowered by a narrower vcm follower (W=2) | 892, and tt fell to 1232 |
+| 4 | follower W=8, vcn shift 0.07 V, loads W=24 L=8 | 1262 |
+| 5 | NMOS cascodes back to W=8 L=2 | 1500 |
+| 6 | PMOS cascodes W=48 L=8 | 1924 |
+| 7 | follower W=16, which centres the outputs between both cascodes' limits | 2052 |
+
+The design carries the sizes of attempt 7. Long cascodes gain intrinsic gain without asking for
+more headroom, and the lower vcn shift and wider loads leave the NMOS side enough room to lower
+the output common mode at fast_hot.
