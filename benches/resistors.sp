@@ -10,7 +10,7 @@ xhigh high 0 0 sky130_fd_pr__res_high_po w=0.35 l=1950 $ Rz
 vbias bias 0 0.1
 xbias bias 0 0 sky130_fd_pr__res_high_po w=0.35 l=110 $ bias core
 vvcn vcn 0 0.1
-xvcn vcn 0 0 sky130_fd_pr__res_high_po w=0.35 l=370 $ vcn level shift
+xvcn vcn 0 0 sky130_fd_pr__res_high_po w=0.35 l=250 $ vcn level shift
 
 .control
 set num_threads=1

@@ -8,14 +8,14 @@ The bias block sets every current in crisp-chop. It is a beta-multiplier referen
 | --- | --- | --- |
 | vdd, vss | 1.8 V, 0 V | supply |
 | pbias | 1.150 V | PMOS mirror gates, all L=4: input tail W=12, output source W=20, gm tail W=12, CMFB tails 2 x W=2, integrator tail W=24, about 200 fF of wire |
-| vcm | 0.402 V | the two CMFB reference gates of the gm stage (pfet_01v8_lvt W=1 L=1) |
-| vcn | 0.739 V | the two NMOS cascode gates of the gm stage (nfet_01v8_lvt W=4 L=1 over nfet_01v8 W=12 L=8 loads) |
+| vcm | VCM_TT | the two CMFB reference gates of the gm stage (pfet_01v8_lvt W=1 L=1) |
+| vcn | VCN_TT | the two NMOS cascode gates of the gm stage (nfet_01v8_lvt W=8 L=2 over nfet_01v8 W=24 L=8 loads) |
 
 ## How it works
 
-The vcn branch is a half-unit copy of pbias (about 0.28 uA) into a regular-Vt nfet_01v8 diode (W=1 L=2) that sits on a 370 kohm res_high_po. The diode's Vgs falls with temperature at about the same rate as the cascode's Vgs, and the resistor adds 0.1 V. The cascode loads therefore keep 0.20 to 0.25 V of Vds at every corner.
+The vcn branch is a half-unit copy of pbias (about 0.28 uA) into a regular-Vt nfet_01v8 diode (W=1 L=2) that sits on a 250 kohm res_high_po. The diode's Vgs falls with temperature at about the same rate as the cascode's Vgs, and the resistor adds 0.07 V. The cascode loads therefore keep about 0.2 V of Vds at every corner.
 
-vcm follows vcn down through a wide lvt source follower (W=20 L=1) that is biased at about 30 nA by a mirror of the NMOS diode. Because vcm moves with vcn, the NMOS cascode keeps its Vds when the outputs sit at vcm. vcm still rises by about 0.1 V from slow_cold to fast_hot, which leaves the gm_stage's PMOS cascodes only 0.21 V at fast_hot (see the design notes).
+vcm follows vcn down through a wide lvt source follower (W=16 L=1) that is biased at about 30 nA by a mirror of the NMOS diode. Because vcm moves with vcn, the NMOS cascode keeps its Vds when the outputs sit at vcm. vcm still rises by about 0.08 V from slow_cold to fast_hot, and the gm_stage's long PMOS cascodes are sized to work with the 0.26 V that this leaves them at fast_hot (see the design notes).
 
 The start-up senses the reference through ngate. While the loop is off, three long pfet_01v8 pull-ups (W=0.42 L=20 each, gates on vcn) raise the node kick, and xmn_kick then pulls pbias down into ngate. Once ngate rises, xmn_sense pulls kick low and the start-up lets go. The pull-ups then carry a standing current of 7.6 nA at tt, 0.1 nA at slow_cold and 41 nA at fast_hot. This current flows only from vdd to vss through xmn_sense, so it never enters the loop.
 
@@ -74,7 +74,7 @@ The resistors bench (`signoff run signoff/crisp_chop.toml`, tt, schematic) drive
 | res_xhigh_po w=0.35 l=5, gm-stage degeneration (kohm) | 36.661 | 36.666 | 36.650 |
 | res_high_po w=0.35 l=1950, Rz (Mohm) | 1.8858 | 1.9411 | 2.0062 |
 | res_high_po w=0.35 l=110, bias loop (kohm) | 107.28 | 110.41 | 114.09 |
-| res_high_po w=0.35 l=370, vcn shift (kohm) | 358.59 | 369.09 | 381.45 |
+| res_high_po w=0.35 l=250, vcn shift (kohm) | 358.59 | 369.09 | 381.45 |
 
 ngspice drops the temperature coefficient of res_xhigh_po, whose body is a behavioral resistor, so its three values are equal. res_high_po keeps its own coefficient, about +0.05 %/C. Any figure that relies on the xhigh resistor's drift over temperature is therefore not simulated.
 
