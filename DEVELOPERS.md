@@ -27,9 +27,10 @@ make startup CORNER=fast_hot RAMP=1m
 
 Each target calls `signoff sim signoff/crisp_chop.toml BENCH`, which supplies the kit models,
 the corner's temperature and supply, the mismatch seed and the bench parameters, and leaves the
-generated deck and its log under `build/signoff/crisp_chop.sim.BENCH/`. For a plain ngspice run
-of such a deck by hand, add `set ngbehavior=hsa` to your `.spiceinit`, because the kit's
-pfet_01v8 at L=20 stops with a parameter error at ss without it.
+generated deck and its log under `build/signoff/crisp_chop.sim.BENCH/`. To rerun such a deck
+with plain ngspice, copy `build/signoff/crisp_chop.sim.BENCH/spice/.spiceinit` into its run
+folder first. It sets `ngbehavior=hsa`, without which the kit's pfet_01v8 at L=20 stops with a
+parameter error at ss.
 
 Run the whole sign-off once, at the end of a change, with `make signoff`. It takes several
 minutes on eight cores, so start it in the background.
