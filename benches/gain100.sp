@@ -15,6 +15,7 @@ xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
+.nodeset v(out)={vdd/2-0.1} v(inn)=0.299
 
 .control
 set num_threads=1

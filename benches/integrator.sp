@@ -69,19 +69,29 @@ let pm_deg = 180 + phase_unity
 echo "unity_mhz = $&unity_mhz"
 echo "pm_deg = $&pm_deg"
 
-* Sweep the wideband offset that the integrator must cancel
-reset
-dc voffset -10m 10m 0.1m
-let residual = abs(v(inp) - v(inn))
-let swing = v(xint.output) - v(n1)
-meas dc offset_low when residual=10u fall=1
-meas dc offset_high when residual=10u rise=last
-meas dc swing_low find swing at=offset_low
-meas dc swing_high find swing at=offset_high
-* Take the negative end as the range down and the positive end as the range up
-let range_down_v = (abs(swing_low) - swing_low)/2 + (abs(swing_high) - swing_high)/2
-let range_up_v = (abs(swing_low) + swing_low)/2 + (abs(swing_high) + swing_high)/2
-echo "range_down_v = $&range_down_v"
-echo "range_up_v = $&range_up_v"
+* Step the wideband offset that the integrator must cancel, each point solved afresh
+* A DC sweep is avoided because its continuation fails near the integrator's limits.
+set range_down = 0
+set range_up = 0
+foreach offset -10m -9m -8m -7m -6m -5m -4m -3m -2m -1m 1m 2m 3m 4m 5m 6m 7m 8m 9m 10m
+  reset
+  alter voffset = $offset
+  op
+  let residual = abs(v(inp) - v(inn))
+  let swing = v(xint.output) - v(n1)
+  let down = -swing
+  if residual < 10u
+    if swing > $range_up
+      set range_up = "$&swing"
+    end
+    if down > $range_down
+      set range_down = "$&down"
+    end
+  end
+end
+
+* Report the swing around n1 over which the input error stays under 10 uV
+echo "range_down_v = $range_down"
+echo "range_up_v = $range_up"
 .endc
 .end

@@ -14,6 +14,7 @@ xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
+.nodeset v(out)={vdd/2} v(inn)=0.3
 
 .control
 set num_threads=1

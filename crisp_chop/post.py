@@ -171,6 +171,21 @@ def _noise(arguments, report):
     ]
 
 
+def _waveform_figures(arguments, report):
+    bench = arguments.bench
+
+    # Read and check the waveform
+    wave = read_waveform(arguments.file, ("time",) + COLUMNS[bench])
+    if arguments.stop is not None:
+        check_stop(wave, arguments.stop, STOP_TOLERANCE * arguments.period)
+    edges = chop_edges(wave.time, wave["clock"], arguments.period)
+    report(
+        f"{len(wave)} rows to {_us(wave.time[-1])}, {edges.size - 1} whole chop periods "
+        f"of {_us(np.median(np.diff(edges)))}"
+    )
+    return MEASUREMENTS[bench](wave, arguments, report)
+
+
 def main(argv=None):
     arguments = _parse(argv)
     bench = arguments.bench
@@ -179,30 +194,15 @@ def main(argv=None):
     def report(message):
         print(f"{bench}: {message}", file=sys.stderr, flush=True)
 
-    if bench == "noise":
-        try:
-            report(f"reading {path}")
-            figures = _noise(arguments, report)
-        except NoiseError as error:
-            print(f"crisp_chop.post: noise: {error}", file=sys.stderr)
-            return 1
-        for name, value in figures:
-            print(f"{name} = {value + 0.0:.6g}", flush=True)
-        return 0
-
     try:
-        # Read and check the waveform
         report(f"reading {path}")
-        wave = read_waveform(path, ("time",) + COLUMNS[bench])
-        if arguments.stop is not None:
-            check_stop(wave, arguments.stop, STOP_TOLERANCE * arguments.period)
-        edges = chop_edges(wave.time, wave["clock"], arguments.period)
-        report(
-            f"{len(wave)} rows to {_us(wave.time[-1])}, {edges.size - 1} whole chop periods "
-            f"of {_us(np.median(np.diff(edges)))}"
-        )
-
-        figures = MEASUREMENTS[bench](wave, arguments, report)
+        if bench == "noise":
+            figures = _noise(arguments, report)
+        else:
+            figures = _waveform_figures(arguments, report)
+    except NoiseError as error:
+        print(f"crisp_chop.post: noise: {error}", file=sys.stderr)
+        return 1
     except WaveformError as error:
         print(f"crisp_chop.post: {bench}: {error}", file=sys.stderr)
         return 1

@@ -21,9 +21,12 @@ xmn_cmsink vcm ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=
 
 * Start the loop
 * The pull-up gates sit on vcn, not ngate, because the higher gate cuts their standing current to 8 nA at tt.
-xmp_pull1 pull1 vcn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest and longest bin, three in series keep the standing current under 50 nA
-xmp_pull2 pull2 vcn pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmp_pull1
-xmp_pull3 kick vcn pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xmp_pull1
+xmp_pull1 pull1 vcn vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ longest bin, three in series keep the standing current low, W=0.42 has a negative Pclm at ss
+xmp_pull2 pull2 vcn pull1 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as xmp_pull1
+xmp_pull3 kick vcn pull2 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ as xmp_pull1
 xmn_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the diode, still sinks far more than the pull-up once ngate rises
 xmn_kick pbias kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, it only has to pull pbias down while the loop is off
+
+* Seed the working state, so that the operating point needs no stepping
+.nodeset v(pbias)=1.15 v(ngate)=0.5 v(nsrc)=0.055 v(vcn)=0.7 v(cnsrc)=0.07 v(vcm)=0.36 v(kick)=0
 .ends bias

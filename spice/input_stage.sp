@@ -11,4 +11,7 @@ xinn mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=40
 * mirror load
 xdiode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long L keeps its gm and offset share low, Vgs leaves the pair 0.2 V
 xmirror n1 mirror vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xdiode
+
+* Seed the operating point
+.nodeset v(tail)=0.9 v(mirror)=0.58 v(n1)=0.54
 .ends input_stage

@@ -10,4 +10,7 @@ xdriver out n1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 * Miller compensation
 xnull n1 zero vss sky130_fd_pr__res_high_po w=0.35 l=20 $ nulling resistor near (Cc + CL) / (gm2 Cc)
 xcc zero out sky130_fd_pr__cap_mim_m3_1 w=86 l=86 $ Cc sets UGF = gm1 / (2 pi Cc)
+
+* Seed the operating point
+.nodeset v(zero)=0.54
 .ends output_stage
