@@ -22,32 +22,36 @@ Serious
        low-frequency gain over the wideband path is only gm3 R3 gm_int / gm1, about 500 with the
        first currents. A 6 mV wideband offset then leaves 12 uV.
      - gm_stage cascoded on both sides and the integrator raised to 6 uA, so the ratio is
-       2758 at tt with the choppers frozen (loop bench, phase 1).
-     - ``loop`` prints ``gain_ratio`` at every corner, held above 2000 by a goal; the offset row
+       3920 at tt, 4370 at slow_cold and 2098 at fast_hot with the choppers frozen (loop bench,
+       phase 1).
+     - ``loop`` prints ``gain_ratio`` at every corner, held above 2000 by a row of the project's
+       own configuration; the offset row
        over 10 seeds at every corner.
    * - S2
      - Without loads ahead of chop_out, the sinks' mismatch lands in the offset undivided.
      - Cascoded NMOS loads with common-mode feedback inside gm_stage, ahead of chop_out, and a
        matching capacitor on the integrator's non-inverting input.
-     - Offset row over seeds; ``cmfb`` prints the common-mode loop's phase margin (97 degrees).
+     - Offset row over seeds; ``cmfb`` prints the common-mode loop's phase margin (93 to 95 degrees).
    * - S3
      - chop_out swaps each side's capacitance Cp every half period, which acts as a resistance
        across the integrator's inputs and caps R3.
-     - Cp held below 75 fF (case R1 below). ``cp`` reads 72.2 fF with the estimated wire loads.
-     - ``cp`` prints ``cp_ff`` and the resistance limit at every corner, held by a goal; the
+     - Cp held below 75 fF (case R1 below). ``cp`` reads 55.8 to 63.4 fF with the estimated wire
+       loads.
+     - ``cp`` prints ``cp_ff`` and the resistance limit at every corner, held by a row; the
        offset row with the extracted core comes with the drawn core.
    * - S4
      - At fast_hot a PMOS pair with its body at its source falls into triode.
-     - Both pairs' bodies at vdd, and the gm_stage cascodes sized for headroom (W=12).
-     - ``loop`` prints ``input_vsd_v`` and ``gm_vsd_v`` at every corner. The crossing runs
-       outside CI are not yet done.
+     - Both pairs' bodies at vdd, and long gm_stage cascodes that work with the 0.26 V left at
+       fast_hot.
+     - ``loop`` prints ``input_vsd_v`` (0.29 V at fast_hot) and ``gm_vsd_v`` (0.18 V at
+       fast_hot) at every corner. The crossing runs outside CI are not yet done.
    * - S5
      - The integrator cannot reach far enough below n1 at fast_hot to cancel a large wideband
        offset of the wrong sign.
      - Wideband pair sized for 0.55 mV sigma; the integrator's mirror load runs at a low Vds.
      - ``integrator`` sweeps a wideband offset and prints ``range_down_v`` and ``range_up_v``,
-       the integrator swing around n1 while the input error stays under 10 uV (0.44 V each way
-       at tt).
+       the integrator swing around n1 while the input error stays under 10 uV (0.31 V down and
+       0.33 V up at fast_hot).
    * - S6
      - ngspice drops res_xhigh_po's temperature coefficient and its thermal noise.
      - Bias resistor and Rz on res_high_po; only the degeneration on res_xhigh_po; its 4kTR is
@@ -57,7 +61,7 @@ Serious
    * - S7
      - At a reltol of 1e-3 a transient point can be off by 9 uV at the input in gain 100.
      - The offset bench runs at reltol 1e-5.
-     - One seed at reltol 1e-5 and 1e-4, recorded in :doc:`offset_tolerance`.
+     - One seed at reltol 1e-5 and 1e-4, recorded in the note *Offset at two tolerances*.
 
 Minor
 -----
@@ -81,15 +85,15 @@ Minor
      - ``noise`` prints ``input_nv`` and, for comparison, ``frozen_nv`` of every device.
    * - M3
      - Offset terms were worked at typical only.
-     - Every budget is checked at every corner by the goals and rows.
-     - Goals on ``gain_ratio``, ``gm3_r3`` and ``cp_ff``.
+     - Every budget is checked at every corner by rows of the project's own configuration.
+     - Rows ``gain_ratio``, ``gm3_r3`` and ``cp``.
    * - M4
      - A 100 kohm feedback network needs more current than the class-A source has at slow_cold.
      - Feedback networks of 1 Mohm in total, from identical kit resistor units.
      - Every closed-loop bench.
    * - M5
      - The CPU budget left out runs.
-     - Chopped transients run 2 ms at most; one 2 ms offset run takes about 30 s of CPU at tt.
+     - Chopped transients run 2 ms at most, and one 2 ms offset run takes about 30 s of CPU at tt.
      - The whole sign-off run in CI.
 
 Second reading
@@ -107,14 +111,15 @@ Second reading
      - With only the NMOS loads cascoded, gm3 R3 cannot exceed the PMOS pair's own gm ro, a few
        hundred. The limit that chop_out sets is also 1 / (4 fchop Cp), not 1 / (2 fchop Cp),
        because each side receives only half of gm3 vin.
-     - PMOS cascodes on the pair's drains and longer NMOS cascodes with vcn raised to 0.7 V. gm3
-       R3 is 2450 at tt with the choppers frozen, and Cp is 72.2 fF, so 1 / (4 fchop Cp) is
-       173 Mohm.
-     - Goals on ``loop.gm3_r3`` (at least 1500) and ``cp.cp_ff`` (at most 75) at every corner.
+     - PMOS cascodes on the pair's drains, NMOS cascodes with vcn raised to 0.7 V, and cascode
+       sizes chosen for fast_hot. gm3 R3 is 3489 at tt and 2052 at fast_hot with the choppers
+       frozen, and Cp is at most 63.4 fF, so 1 / (4 fchop Cp) is at least 197 Mohm.
+     - Rows ``gm3_r3`` (at least 1500) and ``cp`` (at most 75 fF) at every corner.
    * - R2
      - The start-up row timed the reference against its own final current, so a reference that
        never starts passes at once.
      - The startup bench finds the working-state current separately, checks it against the
        0.5 uA design value, and prints no figure when the ramped current never comes within 1 %
        of it.
-     - Startup row at both ramps and every corner; the dead-reference run in :doc:`bias`.
+     - Startup row at both ramps and every corner; the dead-reference run in the note *Bias
+       reference*.

@@ -30,28 +30,28 @@ open-loop response falls as one pole through the unity-gain frequency.
 ## Results
 
 Every figure below is from the schematic (all blocks as transistors with estimated wire loads),
-measured by the sign-off run (`signoff run signoff/crisp_chop.toml`) of 2026-12-23. The offset and ripple columns give the worst of ten mismatch seeds at each corner. Corners
-are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V,
+measured by the sign-off run (`signoff run signoff/crisp_chop.toml`) of 2026-12-23. The offset
+and ripple columns give the worst of ten mismatch seeds at each corner. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V,
 85 C, low R and C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | Supply current (uA) | at most 26 | 16.7 | | | met |
-| Input offset, gain 100 (uV) | at most 30 | 12.0 | 10.6 | 11.9 | met |
+| Input offset, gain 100 (uV) | at most 30 | 10.7 | 8.6 | 10.6 | met |
 | Unity-gain frequency into 20 pF (kHz) | at least 150 | 244 | 174 | 332 | met |
 | Phase margin, choppers held in each phase (deg) | at least 50 | 78.2 | 78.9 | 75.9 | met |
-| Settling to 0.1 %, 50 mV step, gain 10 (us) | at most 1000 | 620 | 734 | 515 | met |
-| Gain error, gain 100 (%) | at most 0.1 | 0.011 | | | met |
-| Gain error, gain 10 (%) | at most 0.1 | 0.0008 | 0.0013 | 0.0042 | met |
-| Integrator loop phase margin (deg) | at least 60 | 64.8 | 68.9 | 61.3 | met |
-| Common-mode loop phase margin (deg) | at least 60 | 96.2 | 97.2 | 95.4 | met |
-| Bias start-up after a 1 us ramp (us) | at most 100 | 3.2 | 6.5 | 2.9 | met |
+| Settling to 0.1 %, 50 mV step, gain 10 (us) | at most 1000 | 622 | 732 | 518 | met |
+| Gain error, gain 100 (%) | at most 0.1 | 0.012 | | | met |
+| Gain error, gain 10 (%) | at most 0.1 | 0.0001 | 0.015 | 0.0013 | met |
+| Integrator loop phase margin (deg) | at least 60 | 65.4 | 69.5 | 62.3 | met |
+| Common-mode loop phase margin (deg) | at least 60 | 94.2 | 95.2 | 93.4 | met |
+| Bias start-up after a 1 us ramp (us) | at most 100 | 1.9 | 12.6 | 2.6 | met |
 | Model settling against transistors (%) | at most 15 | | | | not built |
-| Ripple, gain 100, stretch (mVpp) | at most 2 | 5.8 | 3.0 | 11.1 | missed |
-| Input noise at 100 Hz, stretch, estimate (nV/rtHz) | at most 80 | 165 | 165 | 158 | missed |
+| Ripple, gain 100, stretch (mVpp) | at most 2 | 5.6 | 2.8 | 11.0 | missed |
+| Input noise at 100 Hz, stretch, estimate (nV/rtHz) | at most 80 | 159 | 158 | 154 | missed |
 
-The ripple row of the sign-off judges the nominal run, which has no mismatch and reads 1.4 uV to
-12 uV. The table gives the worst seed instead, because the gm_stage offset of a real part sets
+The ripple row of the sign-off judges the nominal run, which has no mismatch and reads 1.1 uV to
+1.3 uV. The table gives the worst seed instead, because the gm_stage offset of a real part sets
 the ripple. The noise figure is the chopped path's .noise density at 20 kHz with the choppers
 static, referred to the input, with the degeneration's 4kTR added by hand.
 
@@ -59,13 +59,14 @@ The project's own rows hold the budgets that connect the blocks:
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Chopped-path gain ratio, gm3 R3 gm_int / gm1 | at least 2000 | 2436 | 3019 | 680 | missed at fast_hot |
-| gm3 R3 | at least 1500 | 2156 | 2461 | 655 | missed at fast_hot |
-| Cp that chop_out swaps on each side (fF) | at most 75 | 57.5 | 60.5 | 60.3 | met |
+| Chopped-path gain ratio, gm3 R3 gm_int / gm1 | at least 2000 | 3920 | 4370 | 2098 | met |
+| gm3 R3 | at least 1500 | 3489 | 3567 | 2052 | met |
+| Cp that chop_out swaps on each side (fF) | at most 75 | 55.8 | 63.4 | 60.8 | met |
 | Rz temperature coefficient (ppm/K) | at least 300 | 496 | | | met |
 
-Every row that is not met stands in `signoff/pending` with its reason, so the sign-off ends
-SIGNOFF OPEN until the model, the drawn chop_core and the fast_hot budget are done.
+The model settling row and the parts not built yet (the model, the drawn chop_core and two of
+the planted faults) stand in `signoff/pending` with their reasons, so the sign-off ends
+SIGNOFF OPEN. The two stretch rows are printed and gate nothing.
 
 ## Ports
 

@@ -3,7 +3,7 @@
 crisp-chop is a chopper-stabilized operational amplifier with multipath compensation for
 SKY130. A two-stage Miller path sets the bandwidth, and a chopped gm stage with an integrator
 takes over below about 1 kHz, where it divides the wideband path's offset and 1/f noise by its
-gain of about 2400. The amplifier runs from 1.62 V to 1.98 V and needs complementary,
+gain of about 3900 at tt. The amplifier runs from 1.62 V to 1.98 V and needs complementary,
 non-overlapping 20 kHz clocks from the host.
 
 Every figure on this page is a schematic figure (transistors with junction areas and estimated
@@ -38,16 +38,18 @@ units, 990 kohm and 10 kohm in gain 100, 900 kohm and 100 kohm in gain 10.
 | parameter | condition | tt | slow_cold | fast_hot | limit |
 |---|---|---|---|---|---|
 | supply current (uA) | chopping, gain 100 | 16.7 | | | at most 26 |
-| input offset (uV) | worst of 10 seeds, gain 100 | 12.0 | 10.6 | 11.9 | at most 30 |
+| input offset (uV) | worst of 10 seeds, gain 100 | 10.7 | 8.6 | 10.6 | at most 30 |
 | unity-gain frequency (kHz) | 20 pF, choppers held | 244 | 174 | 332 | at least 150 |
 | phase margin (deg) | 20 pF, choppers held | 78.2 | 78.9 | 75.9 | at least 50 |
-| DC open-loop gain (dB) | choppers held | 137 | 136 | 126 | |
-| settling to 0.1 % (us) | 50 mV step, gain 10 | 620 | 734 | 515 | at most 1000 |
-| gain error (%) | gain 100 | 0.011 | | | at most 0.1 |
-| gain error (%) | gain 10 | 0.0008 | 0.0013 | 0.0042 | at most 0.1 |
-| output ripple (mVpp) | worst of 10 seeds, gain 100 | 5.8 | 3.0 | 11.1 | at most 2 (stretch) |
-| input noise estimate (nV/rtHz) | chopped path at 20 kHz, choppers held | 165 | 165 | 158 | at most 80 (stretch) |
-| bias start-up (us) | after a 1 us supply ramp | 3.2 | 6.5 | 2.9 | at most 100 |
+| DC open-loop gain (dB) | choppers held | 140 | 138 | 136 | |
+| settling to 0.1 % (us) | 50 mV step, gain 10 | 622 | 732 | 518 | at most 1000 |
+| gain error (%) | gain 100 | 0.012 | | | at most 0.1 |
+| gain error (%) | gain 10 | 0.0001 | 0.015 | 0.0013 | at most 0.1 |
+| output ripple (mVpp) | worst of 10 seeds, gain 100 | 5.6 | 2.8 | 11.0 | at most 2 (stretch) |
+| input noise estimate (nV/rtHz) | chopped path at 20 kHz, choppers held | 159 | 158 | 154 | at most 80 (stretch) |
+| bias start-up (us) | after a 1 us supply ramp | 1.9 | 12.6 | 2.6 | at most 100 |
+| chopped-path gain ratio | choppers held | 3920 | 4370 | 2098 | at least 2000 (own row) |
+| integrator zero fz (Hz) | choppers held | 941 | 844 | 1118 | |
 
 Corners: tt is 1.8 V and 27 C. slow_cold is ss, 1.62 V, -40 C with high resistors and
 capacitors. fast_hot is ff, 1.98 V, 85 C with low resistors and capacitors.
@@ -60,7 +62,7 @@ noise estimate is dominated by the gm stage's NMOS loads and common-mode devices
 
 ![Open-loop gain and phase into 20 pF at tt](open_loop.png)
 
-The open-loop response falls at 40 dB per decade below the integrator's zero near 940 Hz and
+The open-loop response falls at 40 dB per decade below the integrator's zero near 941 Hz and
 at 20 dB per decade above it, through the unity-gain frequency.
 
 ![Gain-10 step response at tt](settling.png)
@@ -93,7 +95,8 @@ sizes, because nothing has been drawn.
 
 ## Known limitations
 
-- At fast_hot the gm stage's PMOS cascodes keep only 0.21 V of source-drain voltage, so its
-  gain into the integrator falls to 655 and the chopped path's gain ratio to 680, below the
-  budgets of 1500 and 2000. The offset row is still met at fast_hot (11.9 uV worst seed).
-- The model and the drawn chop_core are not built yet, so the model settling row is open.
+- The ripple and noise stretch rows are not met.
+- The model and the drawn chop_core are not built yet, so the model settling row is open and no
+  figure is extracted.
+- ngspice drops res_xhigh_po's temperature coefficient, so the gm stage's degeneration does not
+  drift in simulation as it will in silicon.

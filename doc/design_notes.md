@@ -21,9 +21,8 @@ were added on the pair's drains so that gm3 R3 is no longer capped by the pair's
 
 With the integrator at its budgeted 4 uA its transconductance, and so the chopped path's gain
 ratio gm3 R3 gm_int / gm1, stayed well under 2000. The integrator tail was raised to 6 uA and
-its pair widened to W=120 L=4, which gives a ratio of 2758 at tt. The amplifier's budget is
-therefore about 19.5 uA, 2 uA above the plan's 17.5 uA and still under the specification's
-26 uA.
+its pair widened to W=120 L=4. The design budget is therefore about 19 uA, 2 uA above the
+plan's 17.5 uA and still under the specification's 26 uA. The supply bench reads 16.7 uA at tt.
 
 ## Chopped path open at the operating point
 
@@ -32,24 +31,36 @@ point then had chop_out open, the integrator's inputs floated, and the transient
 integrator at a rail and took milliseconds to recover. The clocks now start in phase 1, so the
 operating point is solved with the chopped path connected.
 
-## False operating point from res_xhigh_po
+## False and unsettled operating points
 
 Under the sign-off header the operating point of the whole amplifier put the gm_stage source
 node at -1.8e9 V and a stage output at 2.46 V. res_xhigh_po's resistance has a voltage
 coefficient that turns negative far outside the rails, and ngspice's gmin stepping found that
-branch. Three changes keep every bench on the real solution:
+branch. Later, with gmin stepping off, an operating point that source stepping could not find
+fell back to ngspice's default 10 us transient, which left the integrator near a rail. The
+gain-10 bench at slow_cold then started unsettled and read a gain error of 3.7 %. These changes
+keep every bench on the real, settled solution:
 
-- gm_stage carries a `.nodeset` on each of its internal nodes.
-- The configuration sets `gminsteps=0`, so that an operating point that direct iteration
-  cannot find is found by source stepping.
+- Every block carries a `.nodeset` on its internal nodes, and each closed-loop bench seeds
+  out and inn, so that direct iteration usually converges without any stepping.
+- The configuration turns gmin stepping off and lengthens the transient fallback to 1 ms
+  (`optran 1 0 1 100n 1m 0`), long enough for the integrator to settle with the clocks held.
 - A bench that follows an `op` with another analysis calls `reset` first. An operating point
   solved from an earlier solution by source stepping landed on the false branch again (the
   common-mode loop read 68 degrees instead of 97 at slow_cold, and an offset transient stalled
   at its first point).
+- The integrator bench finds its output range from fresh operating points at fixed wideband
+  offsets instead of a DC sweep, whose continuation failed near the integrator's limits.
 
 Each bench checks the gm_stage source nodes against the rails and prints an `error:` line and
 no figure when they lie outside, so a false solution fails its row instead of passing with
 nonsense figures.
+
+## Start-up pull-ups in a bad model bin
+
+The bias start-up first used pfet_01v8 W=0.42 L=20. The kit's bin for that size has a negative
+Pclm at ss, which ngspice rejects unless `ngbehavior=hsa` is set. The pull-ups are now
+W=0.55 L=20, a clean bin with less leakage.
 
 ## Waveform rows with equal times
 
