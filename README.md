@@ -31,8 +31,9 @@ open-loop response falls as one pole through the unity-gain frequency.
 
 Every figure below is from the schematic (all blocks as transistors with estimated wire loads),
 measured by the sign-off run (`signoff run signoff/crisp_chop.toml`) of 2026-12-23. The offset
-and ripple columns give the worst of ten mismatch seeds at each corner. Corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V,
-85 C, low R and C).
+and ripple columns give the worst of ten mismatch seeds at each corner. Corners are tt (1.8 V,
+27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and
+C).
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
