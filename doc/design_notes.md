@@ -4,6 +4,23 @@ Each note below is a failure met while the first cut was brought up, with its ca
 that the circuits or benches now carry. Figures are from schematic runs at tt unless a note says
 otherwise.
 
+## Budgets against the plan
+
+The sign-off run of 2026-12-23 (schematic) measures the first cut against the plan's budgets:
+
+| budget | plan | first cut | note |
+|---|---|---|---|
+| supply current | 17.5 uA | 19.1 uA by design, 16.7 uA measured at tt | the integrator carries 6 uA instead of 4 uA |
+| gain ratio gm3 R3 gm_int / gm1 | above 2000 | 3920 at tt, 4370 at slow_cold, 2098 at fast_hot | met |
+| pairs' bodies | at vdd | at vdd | met |
+| fz | near 1.1 kHz | 941 Hz at tt, 844 Hz at slow_cold, 1118 Hz at fast_hot | 15 % under the plan at tt; settling still meets its row |
+| integrator range | n1 plus or minus 0.25 V | at least 0.31 V down and 0.33 V up, at fast_hot | met |
+
+fz at slow_cold is 844 Hz in ngspice. With res_xhigh_po's silicon coefficient, which ngspice
+drops, the degeneration is about 17 % higher at -40 C and gm3 about 9 % lower, which puts fz
+near 770 Hz, still above the 700 Hz that settling at slow_cold needs. This correction is worked
+by hand and not simulated.
+
 ## Input pairs out of headroom on pfet_01v8
 
 The first input and gm-stage pairs used sky130_fd_pr__pfet_01v8. With its threshold near 0.9 V
@@ -21,7 +38,7 @@ were added on the pair's drains so that gm3 R3 is no longer capped by the pair's
 
 With the integrator at its budgeted 4 uA its transconductance, and so the chopped path's gain
 ratio gm3 R3 gm_int / gm1, stayed well under 2000. The integrator tail was raised to 6 uA and
-its pair widened to W=120 L=4. The design budget is therefore about 19 uA, 2 uA above the
+its pair widened to W=120 L=4. The design budget is therefore about 19.1 uA, 1.6 uA above the
 plan's 17.5 uA and still under the specification's 26 uA. The supply bench reads 16.7 uA at tt.
 
 ## Chopped path open at the operating point
