@@ -65,7 +65,6 @@ wrdata loop.txt gain_db phase
 reset
 alter chold capacitance = 1e3
 ac dec 10 1e-5 1meg
-let total = mag(i(vsense))
 let gm3_r3 = mag(v(xdut.intp) - v(xdut.intn))
 reset
 alter chold capacitance = 1e3

@@ -89,6 +89,8 @@ def _parse(argv):
                 parser.error(f"$SIGNOFF_TEMP is not a number: {temp!r}")
     elif arguments.temp is not None:
         parser.error(f"--temp does not apply to {bench}")
+    if bench == "noise" and arguments.stop is not None:
+        parser.error("--stop does not apply to noise")
     if arguments.file is None:
         arguments.file = Path(os.environ.get("SIGNOFF_DIR") or ".") / f"{bench}.txt"
     return arguments

@@ -3,8 +3,8 @@ Design review
 
 The plan was read for faults before any circuit was drawn, and read a second time once the
 blocks existed. Each row below is a case that failed on the plan, how the design answers it, and
-the bench or run that shows the answer. Figures quoted here come from schematic runs at tt with
-``signoff sim signoff/crisp_chop.toml BENCH --corner tt``, unless the row says otherwise.
+the bench or run that shows the answer. Figures quoted here are schematic figures from the
+sign-off run of 2026-12-23 (``signoff run signoff/crisp_chop.toml``).
 
 Serious
 -------

@@ -54,3 +54,9 @@ def test_noise_needs_a_temperature():
     run = post("noise", "--file", str(CASES / "noise_summary.txt"))
     assert run.returncode == 2
     assert "SIGNOFF_TEMP" in run.stderr
+
+
+def test_noise_refuses_waveform_options():
+    run = post("noise", "--temp", "27", "--stop", "1e-3", "--file", str(CASES / "noise_summary.txt"))
+    assert run.returncode == 2
+    assert "--stop does not apply to noise" in run.stderr

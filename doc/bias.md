@@ -4,6 +4,8 @@ The bias block sets every current in crisp-chop. It is a beta-multiplier referen
 
 ## Ports
 
+The levels are schematic figures from the startup bench's steady copy in the sign-off run of 2026-12-23, where the 55 mV across the resistor was also read.
+
 | Port | Level at tt | Drives |
 | --- | --- | --- |
 | vdd, vss | 1.8 V, 0 V | supply |
@@ -15,7 +17,7 @@ The bias block sets every current in crisp-chop. It is a beta-multiplier referen
 
 The vcn branch is a half-unit copy of pbias (about 0.28 uA) into a regular-Vt nfet_01v8 diode (W=1 L=2) that sits on a 250 kohm res_high_po. The diode's Vgs falls with temperature at about the same rate as the cascode's Vgs, and the resistor adds 0.07 V. The cascode loads therefore keep about 0.2 V of Vds at every corner.
 
-vcm follows vcn down through a wide lvt source follower (W=16 L=1) that is biased at about 30 nA by a mirror of the NMOS diode. Because vcm moves with vcn, the NMOS cascode keeps its Vds when the outputs sit at vcm. vcm still rises by about 0.08 V from slow_cold to fast_hot, and the gm_stage's long PMOS cascodes are sized to work with the 0.26 V that this leaves them at fast_hot (see the design notes).
+vcm follows vcn down through a wide lvt source follower (W=16 L=1) that is biased at about 30 nA (design value) by a mirror of the NMOS diode. Because vcm moves with vcn, the NMOS cascode keeps its Vds when the outputs sit at vcm. vcm still rises by about 0.08 V from slow_cold to fast_hot, and the gm_stage's long PMOS cascodes are sized to work with the 0.26 V that this leaves them at fast_hot (see the design notes).
 
 The start-up senses the reference through ngate. While the loop is off, three long pfet_01v8 pull-ups (W=0.55 L=20 each, gates on vcn) raise the node kick, and xmn_kick then pulls pbias down into ngate. Once ngate rises, xmn_sense pulls kick low and the start-up lets go. The pull-ups then carry a standing current of 7.6 nA at tt, 0.1 nA at slow_cold and 41 nA at fast_hot. This current flows only from vdd to vss through xmn_sense, so it never enters the loop.
 
@@ -79,6 +81,8 @@ The resistors bench (`signoff run signoff/crisp_chop.toml`, tt, schematic) drive
 ngspice drops the temperature coefficient of res_xhigh_po, whose body is a behavioral resistor, so its three values are equal. res_high_po keeps its own coefficient, about +0.05 %/C. Any figure that relies on the xhigh resistor's drift over temperature is therefore not simulated.
 
 ## Problems found and fixed
+
+The figures in this table come from startup-bench runs (`signoff sim`, schematic) on the bias as it stood at each step.
 
 | Problem | Cause | Fix |
 | --- | --- | --- |

@@ -1,8 +1,11 @@
 # Design notes
 
 Each note below is a failure met while the first cut was brought up, with its cause and the fix
-that the circuits or benches now carry. Figures are from schematic runs at tt unless a note says
-otherwise.
+that the circuits or benches now carry. Every figure is a schematic figure from the bench that
+the note names, run with `signoff sim signoff/crisp_chop.toml BENCH` at tt unless the note
+names a corner. A run called scratch was made in a scratch copy of the project that held the
+design as it then stood. A run called ideal-bias replaced the bias block with an ideal 0.5 uA
+source and fixed vcm and vcn levels, before the bias block existed.
 
 ## Budgets against the plan
 
@@ -30,7 +33,7 @@ slow_cold. Both pairs and every PMOS current source now use pfet_01v8_lvt with b
 ## gm_stage loads in triode
 
 With vcn at 0.6 V the NMOS cascodes left their loads only 94 mV of Vds, the loads ran in triode,
-and the frozen-chopper loop bench read gm3 R3 = 236 against the 1500 that the offset budget
+and the frozen-chopper loop bench (scratch, ideal-bias) read gm3 R3 = 236 against the 1500 that the offset budget
 needs. The cascodes became nfet_01v8_lvt W=8 L=2, vcn was raised to 0.7 V, and PMOS cascodes
 were added on the pair's drains so that gm3 R3 is no longer capped by the pair's own gm ro.
 
@@ -50,12 +53,13 @@ operating point is solved with the chopped path connected.
 
 ## False and unsettled operating points
 
-Under the sign-off header the operating point of the whole amplifier put the gm_stage source
-node at -1.8e9 V and a stage output at 2.46 V. res_xhigh_po's resistance has a voltage
+Under the sign-off header the operating point of the whole amplifier (supply bench, scratch,
+ideal-bias) put the gm_stage source node at -1.8e9 V and a stage output at 2.46 V. res_xhigh_po's resistance has a voltage
 coefficient that turns negative far outside the rails, and ngspice's gmin stepping found that
 branch. Later, with gmin stepping off, an operating point that source stepping could not find
-fell back to ngspice's default 10 us transient, which left the integrator near a rail. The
-gain-10 bench at slow_cold then started unsettled and read a gain error of 3.7 %. These changes
+fell back to ngspice's default 10 us transient, which left the integrator near a rail. In the
+sign-off run the settle bench at slow_cold then started unsettled and read a gain error of
+3.7 %. These changes
 keep every bench on the real, settled solution:
 
 - Every block carries a `.nodeset` on its internal nodes, and each closed-loop bench seeds
@@ -64,8 +68,8 @@ keep every bench on the real, settled solution:
   (`optran 1 0 1 100n 1m 0`), long enough for the integrator to settle with the clocks held.
 - A bench that follows an `op` with another analysis calls `reset` first. An operating point
   solved from an earlier solution by source stepping landed on the false branch again (the
-  common-mode loop read 68 degrees instead of 97 at slow_cold, and an offset transient stalled
-  at its first point).
+  cmfb bench read 68 degrees instead of 97 at slow_cold, and in a sign-off run an offset
+  transient at slow_cold stalled at its first point).
 - The integrator bench finds its output range from fresh operating points at fixed wideband
   offsets instead of a DC sweep, whose continuation failed near the integrator's limits.
 
@@ -81,29 +85,31 @@ W=0.55 L=20, a clean bin with less leakage.
 
 ## Waveform rows with equal times
 
-The gain100 waveform failed to read because two rows printed the same time. ngspice takes very
+The gain100 waveform (scratch, ideal-bias) failed to read because two rows printed the same
+time. ngspice takes very
 small steps at clock breakpoints, and 11 significant digits could not tell them apart. The decks
 now write 15 digits.
 
 ## Noise estimate counting the integrator at 20 kHz
 
 The first noise bench referred all of the gm_stage output noise to the input and read
-244 nV/rtHz. Half of that power came from the integrator's own devices, whose noise the frozen
+244 nV/rtHz (scratch, ideal-bias). Half of that power came from the integrator's own devices, whose noise the frozen
 bench refers through Cint at 20 kHz. In the chopping amplifier that noise is referred at the
 signal frequency, 100 Hz, where it is 200 times smaller. The bench now sums only the chop_in,
-gm_stage and chop_out devices (crisp_chop.noise), which reads 155 nV/rtHz before the
-degeneration's 4kTR is added. This is still above the 80 nV/rtHz stretch row.
+gm_stage and chop_out devices (crisp_chop.noise), which read 155 nV/rtHz on the same design
+before the degeneration's 4kTR was added. The sign-off run of 2026-12-23 reads 159 nV/rtHz at tt
+with it, still above the 80 nV/rtHz stretch row.
 
 ## Cp read through the common-mode loop
 
-The first cp bench probed one gm_stage output with an AC current and read 77.7 fF, over the
-75 fF that the R3 budget allows. The PMOS cascodes were narrowed and the common-mode sense
-devices went from W=2 to W=1, and later resizing moved the figure between 57 fF and 184 fF in
-ways that did not follow the devices' own capacitances. The cause was the probe. A current into
+The first cp bench probed one gm_stage output with an AC current and read 77.7 fF (scratch,
+ideal-bias), over the 75 fF that the R3 budget allows. The PMOS cascodes were narrowed and the common-mode sense
+devices went from W=2 to W=1, and later resizing moved the figure between 57 fF and 184 fF (scratch runs on
+the real bias) in ways that did not follow the devices' own capacitances. The cause was the probe. A current into
 one output is half common mode, and the common-mode loop's response to it read as capacitance.
 The bench now drives the two outputs with equal and opposite currents, as a chop_out swap does,
-and reads a flat capacitance from 1 kHz to 10 MHz (51.7 fF at tt for the cascode sizes of that
-run).
+and reads a flat capacitance from 1 kHz to 10 MHz (51.7 fF at tt in a scratch sweep for the
+cascode sizes of that run).
 
 ## gm3 R3 short at fast_hot
 
@@ -111,8 +117,9 @@ With the first cascode sizes the loop bench read gm3 R3 = 655 and a gain ratio o
 fast_hot, against 1500 and 2000. The gm_stage stack (pair, PMOS cascode, NMOS cascode, load)
 has only 0.83 V between the pair's source and ground at fast_hot, because the input common mode
 is 0.3 V and the threshold voltages are low. The PMOS cascode kept 0.21 V against a Vdsat of
-0.13 V, and its gm ro fell to 27. Each attempt below was one loop-bench run at fast_hot, phase 1,
-schematic, with gm3 R3 as the figure:
+0.13 V, and its gm ro fell to 27. These first figures come from a sign-off run. Each attempt
+below was one loop-bench run at fast_hot, phase 1, scratch, on the real bias, with gm3 R3 as the
+figure:
 
 | attempt | change | gm3 R3 at fast_hot |
 |---|---|---|
@@ -127,3 +134,12 @@ schematic, with gm3 R3 as the figure:
 The design carries the sizes of attempt 7. Long cascodes gain intrinsic gain without asking for
 more headroom, and the lower vcn shift and wider loads leave the NMOS side enough room to lower
 the output common mode at fast_hot.
+
+## Planted fault read as a measurement error
+
+The chop_out wrong-phase fault latches the output, and the gain100 waveform then shows an output
+step of the opposite sign to the input step. The gain measurement refused such a step as
+invalid, so the faulted run printed no figure, and the sign-off counted the fault as not caught
+(sign-off run, faults check). The gain measurement now reports an inverted step as a gain error
+below -100 %, which fails the gain_100 row. The settling measurement still refuses an inverted
+step, because a settling time has no meaning for one.
