@@ -4,7 +4,7 @@ The bias block sets every current in crisp-chop. It is a beta-multiplier referen
 
 ## Ports
 
-The levels are schematic figures from the startup bench's steady copy in the sign-off run of 2026-12-23, where the 55 mV across the resistor was also read.
+The levels are schematic figures from the startup bench's steady copy in the sign-off run of 2026-12-23. The 55 mV across the resistor is read from the operating point of the offset bench in the same run.
 
 | Port | Level at tt | Drives |
 | --- | --- | --- |
