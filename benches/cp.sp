@@ -8,17 +8,21 @@ vdd vdd 0 {vdd}
 vsig sig 0 0.3
 rsource sig inp 10k
 rinn sig inn 10k
-vintegrator intp 0 0.385
+vintegrator intp 0 0.56
 rintegrator intp intn 1
 
-* Clocks with both phases off, so that only the stage side is seen
+* Hold the input chopper in phase 1 and chop_out open in both phases, so that only the stage side is seen
+vcore1 core1 0 {vdd}
+vcore1b core1_b 0 0
+vcore2 core2 0 0
+vcore2b core2_b 0 {vdd}
 vphi1 phi1 0 0
 vphi1b phi1_b 0 {vdd}
 vphi2 phi2 0 0
 vphi2b phi2_b 0 {vdd}
 
-xbias vdd 0 pbias vcm vcn bias
-xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd 0 pbias vcn vcm chop_core
+xbias vdd 0 pbias vcm vcn vcp bias
+xcore inp inn stagep stagen core1 core1_b core2 core2_b vdd 0 pbias vcn vcp vcm chop_core
 xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd 0 chop_out
 cwire_stagep stagep 0 15f
 cwire_stagen stagen 0 15f

@@ -22,11 +22,11 @@ xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 * Amplifier as in crisp_chop, with a wideband offset source and the integrator loop opened
-xbias vdd vss pbias vcm vcn bias
+xbias vdd vss pbias vcm vcn vcp bias
 voffset inp inp_stage 0
 xinput inp_stage inn n1 vdd vss pbias input_stage
 xoutput n1 out vdd vss pbias output_stage
-xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcm chop_core
+xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm chop_core
 xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd vss chop_out
 xint intp minus intn n1 vdd vss pbias integrator
 

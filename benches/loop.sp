@@ -8,20 +8,17 @@ vdd vdd 0 {vdd}
 vsig sig 0 0.3
 rsource sig inp 10k
 
-* Gain 100 network as the load, loop broken at inn
+* Gain 100 network as the load, with a series test voltage at inn
 vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
 xnetwork out tap ref 0 gain100
 cload out 0 20p
-lbreak tap inn 1e12
-cinject inn drive 1e6
-vdrive drive 0 dc 0 ac 1
+vinject tap inn dc 0 ac 1
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 
-* Holders for n1 and the integrator output, switched in by alter
-vsense xdut.n1 held 0
-chold held 0 1e-18
-cintegrator xdut.xint.output 0 1e-18
+* Test currents into n1 and the integrator output, for holding them by superposition
+itest_n1 0 xdut.n1 dc 0 ac 0
+itest_integrator 0 xdut.xint.output dc 0 ac 0
 
 .control
 set num_threads=1
@@ -36,7 +33,7 @@ end
 
 * Report the pairs' headroom
 let input_vsd = v(xdut.xinput.tail) - v(xdut.n1)
-let gm_vsd = v(xdut.xcore.xstage.sourcep) - v(xdut.xcore.xstage.drainp)
+let gm_vsd = v(xdut.xcore.xstage.sourcep) - v(xdut.xcore.xstage.foldp)
 echo "input_vsd_v = $&input_vsd"
 echo "gm_vsd_v = $&gm_vsd"
 echo "n1_v = $&v(xdut.n1)"
@@ -61,20 +58,36 @@ set wr_singlescale
 set wr_vecnames
 wrdata loop.txt gain_db phase
 
-* Hold n1 and compare the chopped path with the wideband path
+* Excite the test voltage, then each test current, on one frequency grid
 reset
-alter chold capacitance = 1e3
 ac dec 10 1e-5 1meg
-let gm3_r3 = mag(v(xdut.intp) - v(xdut.intn))
 reset
-alter chold capacitance = 1e3
-alter cintegrator capacitance = 1e3
+alter @vinject[acmag] = 0
+alter @itest_n1[acmag] = 1
 ac dec 10 1e-5 1meg
-let wide = mag(i(vsense))
-let chopped = mag(ac2.vsense#branch - ac3.vsense#branch)
-let ratio = chopped/wide
+reset
+alter @vinject[acmag] = 0
+alter @itest_integrator[acmag] = 1
+ac dec 10 1e-5 1meg
+
+* Hold n1 at zero by superposing the n1 test current
+let n1_current = -ac2.v(xdut.n1)/ac3.v(xdut.n1)
+let input_held = (ac2.v(inp) - ac2.v(inn)) + n1_current*(ac3.v(inp) - ac3.v(inn))
+let stage_held = (ac2.v(xdut.intp) - ac2.v(xdut.intn)) + n1_current*(ac3.v(xdut.intp) - ac3.v(xdut.intn))
+let gm3_r3 = mag(stage_held/input_held)
+let total = n1_current/input_held
+
+* Hold the integrator output as well, which leaves the wideband current alone
+let determinant = ac3.v(xdut.n1)*ac4.v(xdut.xint.output) - ac4.v(xdut.n1)*ac3.v(xdut.xint.output)
+let n1_both = (ac4.v(xdut.n1)*ac2.v(xdut.xint.output) - ac2.v(xdut.n1)*ac4.v(xdut.xint.output))/determinant
+let integrator_both = (ac2.v(xdut.n1)*ac3.v(xdut.xint.output) - ac3.v(xdut.n1)*ac2.v(xdut.xint.output))/determinant
+let input_both = (ac2.v(inp) - ac2.v(inn)) + n1_both*(ac3.v(inp) - ac3.v(inn)) + integrator_both*(ac4.v(inp) - ac4.v(inn))
+let wide = n1_both/input_both
+
+* Compare the chopped path with the wideband path at the lowest frequency
+let ratio = mag(total - wide)/mag(wide)
 let ratio_low = ratio[0]
-let gm3_r3_low = ac2.gm3_r3[0]
+let gm3_r3_low = gm3_r3[0]
 echo "gain_ratio = $&ratio_low"
 echo "gm3_r3 = $&gm3_r3_low"
 

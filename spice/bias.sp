@@ -1,5 +1,5 @@
 * crisp-chop bias reference
-.subckt bias vdd vss pbias vcm vcn
+.subckt bias vdd vss pbias vcm vcn vcp
 
 * Mirror the loop current
 xmp_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the unit device, so every block copies 0.5 uA from pbias
@@ -12,12 +12,16 @@ xres nsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=110 $ 110 kohm takes the 55
 
 * Bias the NMOS cascodes
 xmp_cn vcn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half unit, same current as xmp_half
-xmn_cn vcn vcn cnsrc vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular Vt near the cascode density, its Vgs falls with temperature as fast as the cascode's
-xres_cn cnsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=250 $ 0.07 V, tops up the load Vds to 0.19 to 0.21 V over corners
+xmn_cn vcn vcn cnsrc vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ regular Vt, its Vgs tracks the cascode's over temperature
+xres_cn cnsrc vss vss sky130_fd_pr__res_high_po w=0.35 l=500 $ level shift that sets the fold nodes
 
 * Follow vcn down to the output common mode
-xmn_cm vdd vcn vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sits 0.34 V below vcn, which centres the gm-stage outputs between both cascodes\' limits
+xmn_cm vdd vcn vcm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low-Vt follower, vcm tracks the fold nodes from above
 xmn_cmsink vcm ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a tenth of the diode current, about 30 nA
+
+* Bias the PMOS cascodes
+xmp_cp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow and long, its Vsg exceeds the cascode's by the load's headroom
+xmn_cp vcp ngate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the NMOS diode, about 0.28 uA
 
 * Start the loop
 * The pull-up gates sit on vcn, not ngate, because the higher gate cuts their standing current to 8 nA at tt.
@@ -28,5 +32,5 @@ xmn_sense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=
 xmn_kick pbias kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, it only has to pull pbias down while the loop is off
 
 * Seed the working state, so that the operating point needs no stepping
-.nodeset v(pbias)=1.15 v(ngate)=0.5 v(nsrc)=0.055 v(vcn)=0.7 v(cnsrc)=0.07 v(vcm)=0.36 v(kick)=0
+.nodeset v(pbias)=1.15 v(ngate)=0.5 v(nsrc)=0.055 v(vcn)=0.94 v(cnsrc)=0.14 v(vcm)=0.57 v(vcp)=0.86 v(kick)=0
 .ends bias

@@ -2,7 +2,7 @@
 .include chop_in.sp
 .include gm_stage.sp
 
-.subckt chop_core inp inn outp outn phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcm
+.subckt chop_core inp inn outp outn phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm
 xchop inp inn gatep gaten phi1 phi1_b phi2 phi2_b vdd vss chop_in
-xstage gatep gaten outp outn vdd vss pbias vcn vcm cmfb cmfb gm_stage
+xstage gatep gaten outp outn vdd vss pbias vcn vcp vcm cmfb cmfb gm_stage
 .ends chop_core
