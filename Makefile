@@ -36,5 +36,16 @@ loop:
 startup:
 	$(SIM) startup --corner $(CORNER) --at ramp=$(RAMP)
 
+# chop_core layout from the kit's device generators
+.PHONY: layout layout-png
+layout:
+	rm -f build/layout/chop_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/chop_core.tcl </dev/null
+	test -s build/layout/chop_core.gds
+
+# Picture of the chop_core layout for the docs
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py
+
 clean:
 	rm -rf build

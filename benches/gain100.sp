@@ -3,19 +3,20 @@ crisp-chop closed-loop gain 100, chopping, two input levels
 .include clocks.sp
 .include network.sp
 .option reltol=1e-5
+.param common=0.3
 
 * Supply and input levels 2 mV apart
 vdd vdd 0 {vdd}
-vsig sig 0 pwl(0 0.299 500u 0.299 500.1u 0.301)
+vsig sig 0 pwl(0 {common-1m} 500u {common-1m} 500.1u {common+1m})
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+vref ref 0 {common - (vdd/2 - common)/99}
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
-.nodeset v(out)={vdd/2-0.1} v(inn)=0.299
+.nodeset v(out)={vdd/2-0.1} v(inn)={common-1m}
 
 .control
 set num_threads=1

@@ -20,8 +20,9 @@ cinject inn 0 1e6
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 
 * Degeneration resistor copy at the same bias, for its thermal noise
+* It repeats the size of xdegp in gm_stage, because ngspice gives that body no noise of its own.
 vcopy copy 0 0.05
-xcopy copy 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=5
+xcopy copy 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=24.8
 
 .control
 set num_threads=1

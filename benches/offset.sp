@@ -3,19 +3,20 @@ crisp-chop input offset, gain 100, chopping
 .include clocks.sp
 .include network.sp
 .option reltol=1e-5
+.param common=0.3
 
 * Supply and input
 vdd vdd 0 {vdd}
-vsig sig 0 0.3
+vsig sig 0 {common}
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+vref ref 0 {common - (vdd/2 - common)/99}
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
-.nodeset v(out)={vdd/2} v(inn)=0.3
+.nodeset v(out)={vdd/2} v(inn)={common}
 
 .control
 set num_threads=1

@@ -3,19 +3,20 @@ crisp-chop settling, gain 10, 50 mV step, chopping
 .include clocks.sp
 .include network.sp
 .option reltol=1e-5
+.param common=0.3
 
 * Supply and a 50 mV step that moves the output from vdd/2 - 0.25 V to vdd/2 + 0.25 V
 vdd vdd 0 {vdd}
-vsig sig 0 pwl(0 0.275 400u 0.275 400.1u 0.325)
+vsig sig 0 pwl(0 {common-25m} 400u {common-25m} 400.1u {common+25m})
 rsource sig inp 10k
 
 * Gain 10 around mid-supply
-vref ref 0 {0.3 - (vdd/2 - 0.3)/9}
+vref ref 0 {common - (vdd/2 - common)/9}
 xnetwork out inn ref 0 gain10
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
-.nodeset v(out)={vdd/2-0.25} v(inn)=0.275
+.nodeset v(out)={vdd/2-0.25} v(inn)={common-25m}
 
 .control
 set num_threads=1

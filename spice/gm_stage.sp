@@ -5,8 +5,8 @@
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six bias units, 3 uA
 
 * degeneration
-xdegp tail sourcep vdd sky130_fd_pr__res_xhigh_po w=0.35 l=5 $ about 36 kohm, gm3 = gm / (1 + gm Rs) near 12 uS
-xdegn tail sourcen vdd sky130_fd_pr__res_xhigh_po w=0.35 l=5 $ matches xdegp
+xdegp tail sourcep vdd sky130_fd_pr__res_xhigh_po w=1.41 l=24.8 $ about 36 kohm, gm3 = gm / (1 + gm Rs) near 12 uS, wide because its mismatch times the 55 mV drop dominated the stage's offset
+xdegn tail sourcen vdd sky130_fd_pr__res_xhigh_po w=1.41 l=24.8 $ matches xdegp
 
 * clamps below vss
 xclamp_tail vss tail sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ reverse biased in use. It bounds the node below vss, so that no solution can put res_xhigh_po's body past its voltage-coefficient fit
@@ -14,8 +14,8 @@ xclamp_sourcep vss sourcep sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 
 xclamp_sourcen vss sourcen sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ as xclamp_tail
 
 * pair, folded into the sinks
-xpairp foldp gatep sourcep vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion for gm, drains near 0.36 V leave it saturated down to 0 V in
-xpairn foldn gaten sourcen vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xpairp
+xpairp foldp gatep sourcep vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ weak inversion for gm, 1280 um2 for matching, drains near 0.36 V leave it saturated down to 0 V in
+xpairn foldn gaten sourcen vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches xpairp
 
 * fold sinks
 xsinkp foldp nload vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5 uA deep in strong inversion, so their gm and noise stay low
@@ -26,8 +26,8 @@ xncascp outn vcn foldp vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 xncascn outp vcn foldn vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xncascp
 
 * PMOS cascoded loads
-xloadp topp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, about 0.22 uA, little current for the sinks to add
-xloadn topn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xloadp
+xloadp topp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a bias unit, about 0.22 uA, long for matching because its current error is referred to the input through the degenerated gm3
+xloadn topn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xloadp
 xpcascp outn vcp topp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low Vsg under vcp
 xpcascn outp vcp topn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpcascp
 
