@@ -6,7 +6,7 @@ PHASE ?= 1
 RAMP ?= 1u
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test cases plots signoff supply offset loop settle gain100 integrator cmfb startup noise resistors clean
+.PHONY: all test cases plots signoff supply offset loop settle gain100 integrator cmfb cp startup noise resistors crossings sweep clean
 
 all: test signoff
 
@@ -22,18 +22,19 @@ cases:
 plots:
 	python3 -m crisp_chop.plots
 
-# Whole sign-off at every corner
-signoff:
+# Whole sign-off of every configuration at every corner
+signoff: layout
+	signoff run signoff/chop_core.toml
 	signoff run $(CONFIG)
 
 # One bench at one corner
-supply offset settle gain100 integrator cmfb noise resistors:
+supply offset settle gain100 integrator cmfb cp noise resistors: layout
 	$(SIM) $@ --corner $(CORNER)
 
-loop:
+loop: layout
 	$(SIM) loop --corner $(CORNER) --at phase=$(PHASE)
 
-startup:
+startup: layout
 	$(SIM) startup --corner $(CORNER) --at ramp=$(RAMP)
 
 # chop_core layout from the kit's device generators
@@ -46,6 +47,14 @@ layout:
 # Picture of the chop_core layout for the docs
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# Each block's bench at the crossing corners, recorded in doc/crossings.md
+crossings: layout
+	python3 corners/crossings.py
+
+# Offset over 100 seeds at tt and fast_hot, recorded in doc/offset_sweep.md
+sweep: layout
+	python3 corners/sweep.py --corner tt --corner fast_hot
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-crisp-chop gm-stage common-mode loop, choppers frozen in phase 1
+crisp-chop gm-stage common-mode loop, choppers frozen in phase 1, on the schematic of chop_in and gm_stage
 .include ../spice/bias.sp
 .include ../spice/input_stage.sp
 .include ../spice/output_stage.sp
@@ -25,7 +25,7 @@ cload out 0 20p
 * Chopper core with its common-mode loop brought out
 .subckt core_open inp inn outp outn phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm cmfb nload
 xchop inp inn gatep gaten phi1 phi1_b phi2 phi2_b vdd vss chop_in
-xstage gatep gaten outp outn vdd vss pbias vcn vcp vcm cmfb nload gm_stage
+xstage gatep gaten outp outn vdd vss pbias vcn vcp vcm cmfb nload sourcep sourcen foldp foldn gm_stage
 .ends core_open
 
 * Amplifier as in crisp_chop, with the common-mode loop opened
@@ -46,7 +46,7 @@ set num_threads=1
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xcore.xstage.sourcep)) > v(vdd) or abs(v(xcore.xstage.sourcen)) > v(vdd)
+if abs(v(xcore.sourcep)) > v(vdd) or abs(v(xcore.sourcen)) > v(vdd)
   echo "error: the gm stage operating point lies outside the rails"
   quit
 end

@@ -24,6 +24,8 @@ vphi2b phi2_b 0 {vdd}
 xbias vdd 0 pbias vcm vcn vcp bias
 xcore inp inn stagep stagen core1 core1_b core2 core2_b vdd 0 pbias vcn vcp vcm chop_core
 xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd 0 chop_out
+
+* The top-level wire to chop_out is not drawn yet, so it keeps its estimate
 cwire_stagep stagep 0 15f
 cwire_stagen stagen 0 15f
 
@@ -34,14 +36,25 @@ iproben stagen 0 dc 0 ac 1
 
 .control
 set num_threads=1
+
+* Check the operating point, then reset before the analysis,
+* because an operating point solved from an earlier one can land on a false solution
 op
+if abs(v(xcore.sourcep)) > v(vdd) or abs(v(xcore.sourcen)) > v(vdd)
+  echo "error: the gm stage operating point lies outside the rails"
+  quit
+end
 echo "stage_v = $&v(stagep)"
 
-* Reset first, because an operating point solved from an earlier one can land on a false solution
+* Read the capacitance from the admittance at 100 kHz
 reset
 ac lin 1 100k 100k
 let admittance = 1/v(stagep)
 let cp_ff = imag(admittance)/(2*pi*100e3)*1e15
+if cp_ff < 0
+  echo "error: the output admittance is inductive, so it gives no capacitance"
+  quit
+end
 let r3_mohm = 1/(4*20e3*cp_ff*1e-15)/1e6
 echo "cp_ff = $&cp_ff"
 echo "r3_limit_mohm = $&r3_mohm"

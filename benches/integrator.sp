@@ -40,7 +40,7 @@ set num_threads=1
 * Check the operating point, then reset before every analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xcore.xstage.sourcep)) > v(vdd) or abs(v(xcore.xstage.sourcen)) > v(vdd)
+if abs(v(xcore.sourcep)) > v(vdd) or abs(v(xcore.sourcen)) > v(vdd)
   echo "error: the gm stage operating point lies outside the rails"
   quit
 end

@@ -26,14 +26,14 @@ set num_threads=1
 * Check the operating point, then reset before every analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xdut.xcore.xstage.sourcep)) > v(vdd) or abs(v(xdut.xcore.xstage.sourcen)) > v(vdd)
+if abs(v(xdut.xcore.sourcep)) > v(vdd) or abs(v(xdut.xcore.sourcen)) > v(vdd)
   echo "error: the gm stage operating point lies outside the rails"
   quit
 end
 
 * Report the pairs' headroom
 let input_vsd = v(xdut.xinput.tail) - v(xdut.n1)
-let gm_vsd = v(xdut.xcore.xstage.sourcep) - v(xdut.xcore.xstage.foldp)
+let gm_vsd = v(xdut.xcore.sourcep) - v(xdut.xcore.foldp)
 echo "input_vsd_v = $&input_vsd"
 echo "gm_vsd_v = $&gm_vsd"
 echo "n1_v = $&v(xdut.n1)"

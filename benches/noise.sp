@@ -30,7 +30,7 @@ set num_threads=1
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xdut.xcore.xstage.sourcep)) > v(vdd) or abs(v(xdut.xcore.xstage.sourcen)) > v(vdd)
+if abs(v(xdut.xcore.sourcep)) > v(vdd) or abs(v(xdut.xcore.sourcen)) > v(vdd)
   echo "error: the gm stage operating point lies outside the rails"
   quit
 end

@@ -22,11 +22,11 @@ xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 set num_threads=1
 
 * Keep only what the figures and the checks need
-save v(phi1) v(sig) v(inn) v(out) v(xdut.xcore.xstage.sourcep) v(xdut.xcore.xstage.sourcen) v(vdd)
+save v(phi1) v(sig) v(inn) v(out) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
 tran 20n 2m
 
 * Refuse a false operating point
-if abs(v(xdut.xcore.xstage.sourcep)[0]) > v(vdd)[0] or abs(v(xdut.xcore.xstage.sourcen)[0]) > v(vdd)[0]
+if abs(v(xdut.xcore.sourcep)[0]) > v(vdd)[0] or abs(v(xdut.xcore.sourcen)[0]) > v(vdd)[0]
   echo "error: the gm stage operating point lies outside the rails"
   quit
 end

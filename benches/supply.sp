@@ -21,11 +21,11 @@ xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 set num_threads=1
 
 * Keep only what the figures and the checks need
-save i(vdd) v(xdut.xcore.xstage.sourcep) v(xdut.xcore.xstage.sourcen) v(vdd)
+save i(vdd) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
 tran 20n 300u
 
 * Refuse a false operating point
-if abs(v(xdut.xcore.xstage.sourcep)[0]) > v(vdd)[0] or abs(v(xdut.xcore.xstage.sourcen)[0]) > v(vdd)[0]
+if abs(v(xdut.xcore.sourcep)[0]) > v(vdd)[0] or abs(v(xdut.xcore.sourcen)[0]) > v(vdd)[0]
   echo "error: the gm stage operating point lies outside the rails"
   quit
 end

@@ -124,10 +124,14 @@ def chopped_path_noise(summary, temperature, prefixes=CHOPPED_PATH, bodies=DEGEN
         raise NoiseError(f"temperature {temperature} C is below absolute zero")
 
     # Refuse to count a body twice once the simulator models it
-    for body in bodies:
-        for name, value in summary.devices.items():
-            if name.endswith(f".{body}.rbody") and value > 0:
-                raise NoiseError(f"{name} is already noisy; the added 4kTR would count it twice")
+    # An extracted core renames the resistors, so a res_xhigh_po body is also known by its end
+    # resistors rend1 and rend2, which res_high_po does not have.
+    for name, value in summary.devices.items():
+        if not name.endswith(".rbody") or not value > 0:
+            continue
+        parent = name[: -len(".rbody")]
+        if any(parent.endswith(f".{body}") for body in bodies) or f"{parent}.rend1" in summary.devices:
+            raise NoiseError(f"{name} is already noisy; the added 4kTR would count it twice")
 
     # Refer the chopped path's devices to the input
     selected = [value for name, value in summary.devices.items() if _in_path(name, prefixes)]

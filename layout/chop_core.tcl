@@ -50,9 +50,9 @@ proc riser {x y1 y2} {
     vline m3 $x [expr {min($y1, $y2) - 0.2}] [expr {max($y1, $y2) + 0.2}] 0.4
 }
 
-proc place {cell name x y} {
+proc place {cell name x y {orientation 0}} {
     box values 0 0 0 0
-    set instance [getcell $cell child 0 0 parent [um $x] [um $y]]
+    set instance [getcell $cell $orientation child 0 0 parent [um $x] [um $y]]
     select cell $instance
     identify $name
     select clear
@@ -184,47 +184,57 @@ set pmos sky130_fd_pr__pfet_01v8
 set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
 
 # Floorplan, mirrored about x = 0
-set edge 44.0
-set trunk 46.0
-set top 61.5
-set pb 3.0
-set pc 11.5
-set nc 18.3
-set sink 25.9
-set pair 36.0
-set res 47.5
-set tgp 55.2
-set tgn 59.3
+set edge 51.0
+set trunk 53.0
+set top 95.6
+set pb 3.5
+set pc 12.0
+set nc 19.8
+set sink 27.4
+set pair_low 42.5
+set pair_high 65.9
+set res 81.2
+set tgp 89.3
+set tgn 93.4
 
 # Track heights between the PMOS load rows
-set t_vdd 4.2
-set t_cmtail 5.0
-set t_topp 5.8
-set t_topn 6.6
-set t_vss 7.4
-set t_outp 8.2
-set t_cmfb 9.0
-set t_outn 9.8
-set t_vcm 13.6
+set t_vdd 4.7
+set t_cmtail 5.5
+set t_topp 6.3
+set t_topn 7.1
+set t_vss 7.9
+set t_outp 8.7
+set t_cmfb 9.5
+set t_outn 10.3
+set t_vcm 14.1
+set t_pbias 14.9
 
 # Track heights between the NMOS rows
-set m_outn 20.0
-set m_vss 20.8
-set m_outp 21.6
-set m_foldp 22.4
-set m_foldn 23.2
+set m_outn 21.5
+set m_vss 22.3
+set m_outp 23.1
+set m_foldp 23.9
+set m_foldn 24.7
 
-# Track heights over the input pair, the tail and the chopper
-set p_foldp 32.0
-set p_foldn 33.0
-set p_sourcen 39.0
-set p_sourcep 40.0
-set p_gatep 42.2
-set r_pbias 45.625
-set r_vdd 50.0
-set r_tail 51.0
-set c_gaten 53.1
-set c_gatep 53.9
+# Track heights over the two pair rows and between them
+set l_foldp 33.5
+set l_foldn 34.5
+set l_sourcen 50.5
+set l_sourcep 51.5
+set g_gatep 53.7
+set pair_tap 54.2
+set g_gaten 54.7
+set h_foldp 56.9
+set h_foldn 57.9
+set h_sourcen 73.9
+set h_sourcep 74.9
+set res_tap 76.9
+
+# Track heights over the tail and the chopper
+set r_vdd [expr {$res + 2.835}]
+set r_tail 85.1
+set c_gaten 87.2
+set c_gatep 88.0
 
 # Riser positions
 set x_outn -6.0
@@ -232,21 +242,25 @@ set x_outp 6.0
 set x_vcn -3.0
 set x_vcp 3.0
 set x_vcm 0.0
-set x_pbias -38.0
+set x_pbias -36.0
 set x_cmfb -14.2
-set x_foldn 4.29
-set x_foldp 30.72
+set x_foldn 8.29
+set x_foldp 25.56
 set x_gatep -2.0
 set x_gaten 2.0
-set x_dtail 21.0
-set x_dsourcep 23.5
-set x_dsourcen 26.0
+set x_rsourcep 12.9
+set x_rsourcen 13.9
+set x_dtail 28.5
+set x_dsourcep 31.0
+set x_dsourcen 33.5
 
 # Draw the wells and tap rings
-ring n -$edge 1.0 $edge 14.5
-ring p -$edge 16.0 $edge 28.4
-ring n -$edge 29.9 $edge 56.5
-ring p -$edge 58.0 $edge 60.6
+ring n -$edge 1.0 $edge 16.0
+ring p -$edge 17.5 $edge 29.9
+ring n -$edge 31.4 $edge $pair_tap
+ring n -$edge $pair_tap $edge $res_tap
+ring n -$edge $res_tap $edge 90.6
+ring p -$edge 92.1 $edge 94.7
 
 # Input chopper
 
@@ -289,91 +303,117 @@ track $c_gatep $wire_gatep_left $wire_gatep_right
 track $c_gaten $wire_gaten_left $wire_gaten_right
 
 # Run the four clocks as full-width lines, each symmetric about the axis
+set clock_end [expr {$edge - 1.5}]
 foreach {y names} [list [pad ntg1p] {ntg1p ntg1n} [pad ntg2p] {ntg2p ntg2n} \
         [pad ptg1p] {ptg1p ptg1n} [pad ptg2p] {ptg2p ptg2n}] {
-    hline m2 $y -42.5 42.5 0.3
+    hline m2 $y -$clock_end $clock_end 0.3
     foreach name $names {
         via via1 [field $name x] $y
     }
 }
 
-# Input pair, A B B A across the row with a dummy at each end
+# Input pair in two rows, A B B A below and B A A B above, gate contacts facing the tap
+# line between them.
+# Each row has a tap line on both sides because a finger more than 30 um long would leave its
+# middle over 15 um from any well tap (LU.3).
 
 puts "chop_core: input pair, tail and degeneration"
 
-mos pair_dummy_left $pmos_lvt 10 4 1 -37.845 $pair top
-mos pair_a_left $pmos_lvt 10 4 4 -26.43 $pair top
-mos pair_b $pmos_lvt 10 4 8 0 $pair top
-mos pair_a_right $pmos_lvt 10 4 4 26.43 $pair top
-mos pair_dummy_right $pmos_lvt 10 4 1 37.845 $pair top
-
-# Tie the dummies to the ring
-tie pair_dummy_left [expr {-$edge + 0.115}]
-tie pair_dummy_right [expr {$edge - 0.115}]
-
-# Strap sources and drains
-foreach name {pair_a_left pair_a_right} {
-    foreach k {0 2 4} {strap $name $k $p_sourcep}
-    foreach k {1 3} {strap $name $k $p_foldp}
+foreach {row y side outer inner} [list low $pair_low top a b high $pair_high bottom b a] {
+    mos pair_${row}_dummy_left $pmos_lvt 20 8 1 -38.685 $y $side
+    mos pair_${row}_${outer}_left $pmos_lvt 20 8 2 -25.56 $y $side
+    mos pair_${row}_${inner} $pmos_lvt 20 8 4 0 $y $side
+    mos pair_${row}_${outer}_right $pmos_lvt 20 8 2 25.56 $y $side
+    mos pair_${row}_dummy_right $pmos_lvt 20 8 1 38.685 $y $side
+    tie pair_${row}_dummy_left [expr {-$edge + 0.115}]
+    tie pair_${row}_dummy_right [expr {$edge - 0.115}]
 }
-foreach k {0 2 4 6 8} {strap pair_b $k $p_sourcen}
-foreach k {1 3 5 7} {strap pair_b $k $p_foldn}
-track $p_sourcep -35.01 35.01
-track $p_sourcen -17.16 $x_dsourcen
-track $p_foldp -30.72 30.72
-track $p_foldn -12.87 12.87
 
-# Join the gates
-set y [gates pair_a_left 0 3]
-gates pair_a_right 0 3
-foreach name {pair_a_left pair_a_right} {
-    via via1 [field $name x] $y
-    vline m2 [field $name x] $y $p_gatep 0.26
+# Strap sources and drains, A being xpairp and B xpairn
+foreach {name source drain} [list pair_low_a $l_sourcep $l_foldp pair_high_b $h_sourcen $h_foldn] {
+    foreach half {left right} {
+        foreach k {0 2} {strap ${name}_$half $k $source}
+        strap ${name}_$half 1 $drain
+    }
 }
-track $p_gatep [field pair_a_left x] [field pair_a_right x]
-set y [gates pair_b 0 7]
+foreach {name source drain} [list pair_low_b $l_sourcen $l_foldn pair_high_a $h_sourcep $h_foldp] {
+    foreach k {0 2 4} {strap $name $k $source}
+    foreach k {1 3} {strap $name $k $drain}
+}
+track $l_sourcep -33.85 33.85
+track $l_sourcen -16.58 $x_dsourcen
+track $l_foldp -$x_foldp $x_foldp
+track $l_foldn -$x_foldn $x_foldn
+track $h_sourcen -33.85 33.85
+track $h_sourcep -16.58 16.58
+track $h_foldp -$x_foldp $x_foldp
+track $h_foldn -$x_foldp $x_foldp
+
+# Join the outer groups' gates along second metal between the rows
+foreach {name track} [list pair_low_a $g_gatep pair_high_b $g_gaten] {
+    set y [gates ${name}_left 0 1]
+    gates ${name}_right 0 1
+    foreach half {left right} {
+        set x [field ${name}_$half x]
+        via via1 $x $y
+        vline m2 $x $y $track 0.26
+    }
+    track $track [field ${name}_left x] [field ${name}_right x]
+}
+
+# Join the inner groups' gates on third metal and run both gates up to the chopper
+set y [gates pair_low_b 0 3]
 stack $x_gaten $y
 riser $x_gaten $y $c_gaten
+via via2 $x_gaten $g_gaten
 via via2 $x_gaten $c_gaten
-via via2 $x_gatep $p_gatep
-riser $x_gatep $p_gatep $c_gatep
+set y [gates pair_high_a 0 3]
+stack $x_gatep $y
+riser $x_gatep $g_gatep $c_gatep
+via via2 $x_gatep $g_gatep
 via via2 $x_gatep $c_gatep
 
 # Tail and degeneration
 
-# Place the tail as two halves either side of the resistors
-mos tail_left $pmos_lvt 3 4 2 -8.0 $res bottom
-mos tail_right $pmos_lvt 3 4 2 8.0 $res bottom
+# Place the tail as two halves either side of the resistors, drains on the outer columns
+mos tail_left $pmos_lvt 3 4 2 -22.0 $res bottom
+mos tail_right $pmos_lvt 3 4 2 22.0 $res bottom
 foreach name {tail_left tail_right} {
-    strap $name 0 $r_vdd
-    strap $name 1 $r_tail
-    strap $name 2 $r_vdd
-    set y [gates $name 0 1]
-    via via1 [field $name x] $y
+    strap $name 0 $r_tail
+    strap $name 1 $r_vdd
+    strap $name 2 $r_tail
+    set r_pbias [gates $name 0 1]
+    via via1 [field $name x] $r_pbias
 }
-track $r_vdd -$trunk 12.29
-track $r_pbias $x_pbias 8.0
+track $r_vdd -$trunk [field tail_right x]
+track $r_tail [column tail_left 0] $x_dtail
+track $r_pbias $x_pbias [field tail_right x]
 
-# Place the resistors side by side with a dummy at each end
-place [generate sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 5 nx 4 guard 0] degeneration 0 $res
+# Lay the resistors along the row, side by side with a dummy above and below.
+# Turned a quarter, the generator's strips sit 1.89 um apart across the row and end in contacts
+# from 12.345 to 14.45 um off the body's centre.
+place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 24.8 nx 4 guard 0] degeneration 0 $res 90
 
-# Short each dummy resistor end to end and to the tail's supply column.
-# The generator spaces the strips 0.83 um apart and ends each in a contact from 2.445 to 4.55 um
-# off the body's centre.
-foreach {sign name} {-1 tail_left 1 tail_right} {
-    rect m1 [expr {$sign * 1.12}] [expr {$res - 4.55}] [expr {$sign * 2.2}] [expr {$res + 4.55}]
-    rect m1 [expr {$sign * 2.2}] [expr {$res - 0.2}] [column $name [expr {1 - $sign}]] [expr {$res + 0.2}]
+# Join the left ends to the tail's inner drain
+rect m1 -14.45 [expr {$res - 1.6}] -12.345 [expr {$res + 1.6}]
+rect m1 [column tail_left 2] [expr {$res - 0.2}] -14.45 [expr {$res + 0.2}]
+
+# Short each dummy end to end, join the two round the right end and tie them to vdd
+foreach sign {-1 1} {
+    rect m1 -14.45 [expr {$res + $sign * 2.18}] 14.915 [expr {$res + $sign * 3.49}]
+}
+rect m1 14.685 [expr {$res - 3.49}] 14.915 [expr {$res + 3.49}]
+foreach x {-8.0 0.0 8.0} {
+    via via1 $x $r_vdd
 }
 
-# Connect the resistor tops to the tail and the bottoms to the pair's sources
-foreach x {-0.415 0.415} {
-    via via1 $x $r_tail
-}
-track $r_tail [field tail_left x] $x_dtail
-foreach {x y} [list -0.415 $p_sourcep 0.415 $p_sourcen] {
-    stack $x [expr {$res - 3.5}]
-    riser $x [expr {$res - 3.5}] $y
-    via via2 $x $y
+# Take the right ends down to the sources of both pair rows
+foreach {x y upper lower} [list $x_rsourcep [expr {$res + 0.945}] $h_sourcep $l_sourcep \
+        $x_rsourcen [expr {$res - 0.945}] $h_sourcen $l_sourcen] {
+    stack $x $y
+    riser $x $y $lower
+    via via2 $x $upper
+    via via2 $x $lower
 }
 
 # Fold sinks, A B B A sharing their grounded sources
@@ -441,31 +481,28 @@ foreach x [list $x_dtail $x_dsourcep $x_dsourcen] {
 }
 riser $x_dtail $nc $r_tail
 via via2 $x_dtail $r_tail
-riser $x_dsourcep $nc $p_sourcep
-via via2 $x_dsourcep $p_sourcep
-riser $x_dsourcen $nc $p_sourcen
-via via2 $x_dsourcen $p_sourcen
+riser $x_dsourcep $nc $l_sourcep
+via via2 $x_dsourcep $l_sourcep
+riser $x_dsourcen $nc $l_sourcen
+via via2 $x_dsourcen $l_sourcen
 
 # Channel tracks between the NMOS rows
 track $m_vss -42.56 $trunk
 track $m_outn -7.56 7.56
 track $m_outp -2.29 $x_outp
 track $m_foldp -40.58 40.58
-track $m_foldn -4.58 4.58
+track $m_foldn -$x_foldn $x_foldn
 
-# Fold risers from the pair
-foreach x [list -$x_foldp $x_foldp] {
-    via via2 $x $p_foldp
-    riser $x $p_foldp $m_foldp
-    via via2 $x $m_foldp
-}
-foreach x [list -$x_foldn $x_foldn] {
-    via via2 $x $p_foldn
-    riser $x $p_foldn $m_foldn
-    via via2 $x $m_foldn
+# Fold risers through both pair rows
+foreach {x bottom low high} [list -$x_foldp $m_foldp $l_foldp $h_foldp $x_foldp $m_foldp $l_foldp $h_foldp \
+        -$x_foldn $m_foldn $l_foldn $h_foldn $x_foldn $m_foldn $l_foldn $h_foldn] {
+    riser $x $bottom $high
+    foreach y [list $bottom $low $high] {
+        via via2 $x $y
+    }
 }
 
-# PMOS cascodes, A B B A with dummies, and the common-mode sense pairs
+# PMOS cascodes, A B B A with dummies, the common-mode sense pairs and their tails
 
 puts "chop_core: PMOS rows"
 
@@ -518,13 +555,27 @@ track $t_vcm -15.355 15.355
 via via2 $x_vcm $t_vcm
 riser $x_vcm $t_vcm 0.2
 
-# Loads and common-mode tails on pbias
+# Place the common-mode tails outside the sense pairs.
+# The L = 16 loads and their dummies fill the bottom row, so the tails take pbias from a track
+# above this row instead.
+mos cmtail_a $pmos_lvt 1 4 2 -24.0 $pc top
+mos cmtail_b $pmos_lvt 1 4 2 24.0 $pc top
+foreach name {cmtail_a cmtail_b} {
+    strap $name 0 $t_vdd
+    strap $name 1 $t_cmtail
+    strap $name 2 $t_vdd
+    set y [gates $name 0 1]
+    via via1 [field $name x] $y
+    vline m2 [field $name x] $y $t_pbias 0.26
+}
+track $t_pbias $x_pbias [field cmtail_b x]
+via via2 $x_pbias $t_pbias
 
-mos load $pmos_lvt 1 8 4 0 $pb bottom
-mos load_dummy_left $pmos_lvt 1 8 1 -21.415 $pb bottom
-mos load_dummy_right $pmos_lvt 1 8 1 21.415 $pb bottom
-mos cmtail_a $pmos_lvt 1 4 2 -30.54 $pb bottom
-mos cmtail_b $pmos_lvt 1 4 2 30.54 $pb bottom
+# Loads on pbias, A B B A with dummies
+
+mos load $pmos_lvt 2 16 4 0 $pb bottom
+mos load_dummy_left $pmos_lvt 2 16 1 -41.415 $pb bottom
+mos load_dummy_right $pmos_lvt 2 16 1 41.415 $pb bottom
 strap load 0 $t_topp
 strap load 1 $t_vdd
 strap load 2 $t_topn
@@ -535,27 +586,18 @@ foreach name {load_dummy_left load_dummy_right} {
     strap $name 0 $t_vdd
     strap $name 1 $t_vdd
 }
-foreach name {cmtail_a cmtail_b} {
-    strap $name 0 $t_vdd
-    strap $name 1 $t_cmtail
-    strap $name 2 $t_vdd
-}
 set y [gates load 0 3]
 via via1 -10.0 $y
-foreach name {cmtail_a cmtail_b} {
-    gates $name 0 1
-    via via1 [field $name x] $y
-}
-hline m2 $y $x_pbias [expr {[field cmtail_b x] + 0.2}] 0.36
+hline m2 $y [expr {$x_pbias - 0.2}] -9.8 0.36
 via via2 $x_pbias $y
 via via2 $x_pbias $r_pbias
 riser $x_pbias 0.2 $r_pbias
 
 # Channel tracks between the PMOS rows
-track $t_vdd -$trunk 34.83
-track $t_cmtail -30.54 -16.0
-track $t_cmtail 16.0 30.54
-track $t_topp -16.58 16.58
+track $t_vdd -$trunk [column load_dummy_right 1]
+track $t_cmtail -24.0 -16.0
+track $t_cmtail 16.0 24.0
+track $t_topp -32.58 32.58
 track $t_topn -4.58 4.58
 track $t_vss -17.29 $trunk
 track $t_cmfb -14.71 14.71
@@ -578,12 +620,12 @@ via via2 $x_outp $t_outp
 vline m3 -$trunk 0 $top 1.0
 vline m3 $trunk 0 $top 1.0
 # Tie the ring sides to the trunks at heights clear of other second-metal wires
-foreach y {3.0 12.0 31.0 36.0 44.0 53.0} {
+foreach y {3.0 12.0 32.5 40.0 48.0 62.0 70.0} {
     via via1 -$edge $y
     hline m2 $y -$trunk -$edge 0.36
     via via2 -$trunk $y
 }
-foreach y {18.0 25.0 59.3} {
+foreach y [list 19.5 26.5 $tgn] {
     via via1 $edge $y
     hline m2 $y $edge $trunk 0.36
     via via2 $trunk $y
@@ -603,7 +645,7 @@ port_label inn m1 [expr {$wire_inn - 0.115}] [expr {$top - 0.3}] [expr {$wire_in
 port_label outp m3 [expr {$x_outp - 0.2}] 0 [expr {$x_outp + 0.2}] 0.5
 port_label outn m3 [expr {$x_outn - 0.2}] 0 [expr {$x_outn + 0.2}] 0.5
 foreach {name y} [list phi1 [pad ntg1p] phi2 [pad ntg2p] phi1_b [pad ptg1p] phi2_b [pad ptg2p]] {
-    port_label $name m2 -42.5 [expr {$y - 0.15}] -42.0 [expr {$y + 0.15}]
+    port_label $name m2 -$clock_end [expr {$y - 0.15}] [expr {-$clock_end + 0.5}] [expr {$y + 0.15}]
 }
 port_label vdd m3 [expr {-$trunk - 0.5}] 0 [expr {-$trunk + 0.5}] 0.5
 port_label vss m3 [expr {$trunk - 0.5}] 0 [expr {$trunk + 0.5}] 0.5

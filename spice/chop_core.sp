@@ -4,5 +4,7 @@
 
 .subckt chop_core inp inn outp outn phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm
 xchop inp inn gatep gaten phi1 phi1_b phi2 phi2_b vdd vss chop_in
-xstage gatep gaten outp outn vdd vss pbias vcn vcp vcm cmfb cmfb gm_stage
+
+* Name the stage's source and fold nodes at this level, so that benches reach them in the drawn core too
+xstage gatep gaten outp outn vdd vss pbias vcn vcp vcm cmfb cmfb sourcep sourcen foldp foldn gm_stage
 .ends chop_core

@@ -1,5 +1,5 @@
 * Chopped gm stage
-.subckt gm_stage gatep gaten outp outn vdd vss pbias vcn vcp vcm cmfb nload
+.subckt gm_stage gatep gaten outp outn vdd vss pbias vcn vcp vcm cmfb nload sourcep sourcen foldp foldn
 
 * tail
 xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ six bias units, 3 uA
@@ -14,7 +14,7 @@ xclamp_sourcep vss sourcep sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 
 xclamp_sourcen vss sourcen sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8 $ as xclamp_tail
 
 * pair, folded into the sinks
-xpairp foldp gatep sourcep vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ weak inversion for gm, 1280 um2 for matching, drains near 0.36 V leave it saturated down to 0 V in
+xpairp foldp gatep sourcep vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ weak inversion for gm, 1280 um2 for matching, drains near 0.36 V leave it saturated down to 0 V in at tt
 xpairn foldn gaten sourcen vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches xpairp
 
 * fold sinks

@@ -3,8 +3,6 @@ cwire_n1 n1 vss 50f
 cwire_out out vss 100f
 cwire_stagep stagep vss 15f
 cwire_stagen stagen vss 15f
-cwire_gatep xcore.gatep vss 10f
-cwire_gaten xcore.gaten vss 10f
 cwire_intp intp vss 30f
 cwire_intn intn vss 30f
 cwire_pbias pbias vss 200f

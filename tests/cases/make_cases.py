@@ -439,6 +439,10 @@ def noise_cases(expected):
     # Give the degeneration body noise of its own
     write_case("noise_noisy_body", noise_lines(chopped + others + [("r.xdut.xcore.xstage.xdegn.rbody", 1e-9)], gain))
 
+    # Give a body of the extracted core, known only by its end resistors, noise of its own
+    extracted = [("r.xdut.xcore.x17.rend1", 2e-9), ("r.xdut.xcore.x17.rbody", 1e-9)]
+    write_case("noise_noisy_extracted_body", noise_lines(chopped + others + extracted, gain))
+
     # Break a number
     lines = noise_lines(chopped + others, gain)
     lines[5] = lines[5].replace("e-", "x-", 1)

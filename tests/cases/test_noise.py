@@ -40,6 +40,7 @@ def test_post_prints_noise_figures(expected):
         ("noise_missing_device", "add to"),
         ("noise_garbled", ":7:"),
         ("noise_noisy_body", "count it twice"),
+        ("noise_noisy_extracted_body", "count it twice"),
         ("no_such_summary", "cannot read"),
     ],
 )

@@ -143,3 +143,63 @@ invalid, so the faulted run printed no figure, and the sign-off counted the faul
 (sign-off run, faults check). The gain measurement now reports an inverted step as a gain error
 below -100 %, which fails the gain_100 row. The settling measurement still refuses an inverted
 step, because a settling time has no meaning for one.
+
+## gm3 R3 short at fast and hot with low supply
+
+The crossing run at ff, 1.62 V, 85 C (`signoff sim corners/crossings.toml loop --corner
+fast_hot_low --at phase=1`, schematic) read gm3_r3 = 1242 and gain_ratio = 1244 with the
+telescopic gm stage, against 1500 and 2000. The stack from the pair's source to ground had
+0.77 V for four devices, and each sat near twice its Vdsat (pair 0.176 V, PMOS cascode 0.211 V,
+NMOS cascode 0.175 V, load 0.207 V), so their intrinsic gains were only 32 to 51. The pair's
+source sits lower at low supply because its body at vdd raises its threshold less.
+
+The pair now folds into NMOS sinks in strong inversion. NMOS cascodes carry the signal up to the
+outputs and PMOS cascoded loads sit on top, so the pair's drains stay near 0.36 V whatever the
+supply. The first folded cut put its output common mode at 0.39 V, left the NMOS cascodes 0.12 V
+and read gm3_r3 = 705 at the same crossing (scratch). vcn was then raised by a narrow, long diode
+on 500 kohm, the NMOS cascodes became regular Vt, and the reading rose to 7161 (scratch). The
+rows gain_ratio_low_supply and gm3_r3_low_supply now hold both budgets at 1.62 V at every corner.
+
+## False operating points through res_xhigh_po
+
+After the fold, the loop bench at ff, 1.62 V, 85 C put the gm stage's source node at -2.2e9 V.
+Direct iteration converged there without any stepping, and nodesets at the real solution's own
+values only moved it to another false point (tail 2.64 V, source 2.22 V). At tt direct iteration
+failed within its 100 iterations, and with 1000 it converged to a source node at -1.8e9 V
+(scratch runs of the generated loop deck). A transient operating point from zero state
+(`optran 0 0 0`) found the real point in the loop bench, but the false branch in the cp bench
+(tail at -6.1 kV). The kit fits res_xhigh_po's body with a voltage coefficient that turns its
+resistance negative above about 76 V across a 5 um body, and nothing in the circuit bounded the
+tail and source nodes below vss, so both the Newton steps and the transient's first steps could
+reach that branch.
+
+Three reverse-biased n+ diodes now clamp the tail and the two source nodes below vss. Above, the
+PMOS junctions to the n-well at vdd already bound them. No solution can then place tens of volts
+across a body, and the same runs found the real point at every corner and crossing. The
+diodes leak under 2 pA at ff and 85 C with 1 V across them (scratch, one diode). Every bench still checks the source nodes against the rails and
+prints an error instead of a figure, and the crossing runs and the 100-seed sweeps record that
+no seed landed outside them.
+
+## Degeneration mismatch in the gm stage's offset
+
+The first folded stage read a worst ripple of 7.24 mV over ten seeds at tt
+(`signoff sim signoff/crisp_chop.toml offset --corner tt`, schematic). Most of the gm stage's
+offset came from its degeneration resistors, whose kit mismatch is 3.5 % at w=0.35 l=5, or
+1.9 mV at the 55 mV drop. The resistors became w=1.41 l=24.8 at the same value, the top loads
+W=4 L=16 and the pair W=160 L=8. The attempts and their figures are in the note *Noise and
+ripple*.
+
+## cp bench with the input chopper open
+
+The cp bench held every clock low so that chop_out stayed open, which also opened chop_in and
+left the pair's gates without a DC path. A transient operating point (scratch) then diverged on
+the floating gates. The bench now holds chop_in in phase 1 on clocks of its own and leaves only
+chop_out open, so the stage works as it does in the amplifier.
+
+## Start-up bench loads
+
+The startup bench loaded the bias with copies of the blocks' devices, which a resize in a block
+would leave behind. It now runs two whole amplifiers, one on the ramped supply and one on a
+steady supply, and senses each reference through a unit copy on pbias. With the real loads,
+start_us at tt after a 1 us ramp rose from 1.93 us to 5.2 us
+(`signoff sim signoff/crisp_chop.toml startup --corner tt --at ramp=1u`, schematic).

@@ -1,0 +1,70 @@
+# Noise and ripple
+
+Two rows of the specification are stretch goals that crisp-chop does not meet: the input noise
+estimate (at most 80 nV/rtHz) and the output ripple at the chopping frequency (at most 2 mVpp in
+gain 100 on every mismatch seed). This note gives what sets each figure and what it would take
+to meet it. Both rows are printed by every sign-off run and gate nothing.
+
+## Input noise
+
+The estimate is the chopped path's .noise density at 20 kHz with the choppers held in phase 1,
+referred to the input, with the degeneration resistors' 4kTR added by hand because ngspice gives
+res_xhigh_po no thermal noise (`benches/noise.sp`, `crisp_chop.noise`). The table gives each
+device's share at tt from `signoff sim signoff/crisp_chop.toml noise --corner tt --schematic`
+(schematic, every device of chop_in, gm_stage and chop_out in the sum). The same run reads
+129 nV/rtHz in all, 125 nV/rtHz from the devices and 35 nV/rtHz added for the two degeneration
+bodies. slow_cold reads 135 nV/rtHz and fast_hot 119 nV/rtHz in the same kind of run.
+
+| device | referred to the input (nV/rtHz) | share of the device power |
+|---|---|---|
+| fold sinks xsinkp, xsinkn | 66 and 68 | 58 % |
+| common-mode diode xcmdiode | 42 | 11 % |
+| chop_out NMOS switches in phase 1 | 28 and 30 | 11 % |
+| common-mode sense and reference pairs | 18 each | 8 % |
+| input pair xpairp, xpairn | 21 each | 6 % |
+| PMOS top loads xloadp, xloadn | 14 and 15 | 3 % |
+| everything else | | 3 % |
+
+The fold sinks set the figure. Each sink carries half the pair's current plus a top load's, and
+its noise current reaches the output undivided, while the signal reaches it through the
+degenerated gm3 of about 12 uS. The sinks already run deep in strong inversion (W=4.5 L=20,
+gm about 12 uS at 1.5 uA), which is as far as the 0.29 V left to the fold node at slow_cold
+allows. Halving their noise power at the same current would need twice their overdrive, which
+the 1.62 V supply does not leave.
+
+Meeting 80 nV/rtHz would take a larger gm3 with less degeneration. fz = gm3 / (2 pi gm1 Rz Cint)
+is fixed by the settling row, so Cint and its matching capacitor would have to grow with gm3,
+by about 30 pF each (some 30,000 um2 of MIM for the two) for the 1.8 times gm3 that the sinks' share asks.
+The common-mode diode's share comes from the asymmetric load at 20 kHz, where one integrator
+input sits on Cint and the other on the matching capacitor. The chop_out switches' share would
+fall with wider switches, which raise Cp and the charge that chop_out injects. None of these
+was built.
+
+## Ripple
+
+The gm stage's own offset Vos3 is chopped into a square current that Cint integrates into a
+triangle, and the Miller loop turns that into an output ripple of about
+(pi^2 / 4) UGF fz Vos3 / fchop^2 peak to peak. UGF and fz are fixed by their own rows, so only
+Vos3 is free. The first folded stage read a worst ripple of 7.24 mV over ten seeds at tt, with a
+sigma of 2.34 mV. Most of Vos3 came from the degeneration resistors. The kit gives res_xhigh_po
+a mismatch of 4.64 % over the square root of its area in um2, 3.5 % for w=0.35 l=5, which times
+the 55 mV drop is 1.9 mV of offset on each side.
+
+Each attempt below is the offset bench at tt over ten seeds
+(`signoff sim signoff/crisp_chop.toml offset --corner tt`, schematic, scratch copies of the
+project that held each change).
+
+| attempt | change | worst ripple (mV) | ripple sigma (mV) | worst offset (uV) |
+|---|---|---|---|---|
+| 0 | first folded stage | 7.24 | 2.34 | 7.11 |
+| 1 | degeneration w=1.41 l=24.8 | 4.07 | 1.21 | 1.90 |
+| 2 | 1, and top loads W=4 L=16 | 3.15 | 0.96 | 1.84 |
+| 3 | 2, and each sink as two W=9 L=20 in series | 3.36 | 1.13 | 1.25 |
+| 4 | 2, and the pair W=160 L=8 | 2.26 | 0.77 | 1.32 |
+
+The design carries attempt 4. Its remaining Vos3 is shared between the pair, the sinks and the
+top loads, so a further halving of the ripple would take four times the area of all three. The
+sign-off run judges the ripple at every corner and seed, and fast_hot, where UGF and fz are
+highest, reads the worst figure. A ripple under 2 mV on every seed would need either that area or
+a ripple-reduction loop that senses the chopped ripple at the integrator and nulls Vos3, which
+is a block of its own and is not built.
