@@ -52,9 +52,9 @@ layout-png: layout
 crossings: layout
 	python3 corners/crossings.py
 
-# Offset over 100 seeds at tt and fast_hot, recorded in doc/offset_sweep.md
+# Offset over 100 seeds at tt and slow_cold, the corner with the widest spread, recorded in doc/offset_sweep.md
 sweep: layout
-	python3 corners/sweep.py --corner tt --corner fast_hot
+	python3 corners/sweep.py --corner tt --corner slow_cold
 
 clean:
 	rm -rf build

@@ -4,13 +4,13 @@ crisp-chop resistors over temperature
 * ngspice builds the res_xhigh_po body as a behavioral resistor and drops its temperature coefficient,
 * so its three values come out equal. The res_high_po body is a plain resistor and keeps its own.
 vxhigh xhigh 0 0.1
-xxhigh xhigh 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=5 $ gm-stage degeneration
+xxhigh xhigh 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=24.8 $ gm-stage degeneration
 vhigh high 0 0.1
 xhigh high 0 0 sky130_fd_pr__res_high_po w=0.35 l=1950 $ Rz
 vbias bias 0 0.1
 xbias bias 0 0 sky130_fd_pr__res_high_po w=0.35 l=110 $ bias core
 vvcn vcn 0 0.1
-xvcn vcn 0 0 sky130_fd_pr__res_high_po w=0.35 l=250 $ vcn level shift
+xvcn vcn 0 0 sky130_fd_pr__res_high_po w=0.35 l=500 $ vcn level shift
 
 .control
 set num_threads=1

@@ -27,7 +27,7 @@ def _open_loop(run, output):
     bottom.semilogx(frequency, phase)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("Open loop into 20 pF, tt, choppers held in phase 1 (schematic)")
+    top.set_title("Open loop into 20 pF, tt, choppers held in phase 1 (chop_core extracted)")
     for axis in (top, bottom):
         axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -45,7 +45,7 @@ def _settling(run, output):
     axis.plot(at * 1e6, average, label="chop-period average")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("out (V)")
-    axis.set_title("50 mV step in gain 10, tt, chopping (schematic)")
+    axis.set_title("50 mV step in gain 10, tt, chopping (chop_core extracted)")
     axis.legend(loc="lower right")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
