@@ -178,6 +178,32 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
+# Place an A B B A cascode group with dummies, strap it and bridge its A gates
+proc cascode_group {prefix model y side source_a drain_a source_b drain_b rail} {
+    mos ${prefix}_a_left $model 2 2 2 -7.56 $y $side
+    mos ${prefix}_b $model 2 2 4 0 $y $side
+    mos ${prefix}_a_right $model 2 2 2 7.56 $y $side
+    mos ${prefix}_dummy_left $model 2 2 1 -11.685 $y $side
+    mos ${prefix}_dummy_right $model 2 2 1 11.685 $y $side
+    foreach name [list ${prefix}_a_left ${prefix}_a_right] {
+        strap $name 0 $source_a
+        strap $name 1 $drain_a
+        strap $name 2 $source_a
+    }
+    foreach k {0 2 4} {strap ${prefix}_b $k $source_b}
+    foreach k {1 3} {strap ${prefix}_b $k $drain_b}
+    foreach name [list ${prefix}_dummy_left ${prefix}_dummy_right] {
+        tie $name
+        strap $name 0 $rail
+        strap $name 1 $rail
+    }
+    gates ${prefix}_a_left 0 1
+    gates ${prefix}_b 0 3
+    set gate_y [gates ${prefix}_a_right 0 1]
+    bridge ${prefix}_a_left ${prefix}_a_right $gate_y
+    return $gate_y
+}
+
 # Kit devices
 set nmos sky130_fd_pr__nfet_01v8
 set pmos sky130_fd_pr__pfet_01v8
@@ -438,27 +464,7 @@ stack $x_cmfb $y_cmfb
 
 # NMOS cascodes, A B B A with dummies, and the common-mode diode
 
-mos ncasc_a_left $nmos 2 2 2 -7.56 $nc bottom
-mos ncasc_b $nmos 2 2 4 0 $nc bottom
-mos ncasc_a_right $nmos 2 2 2 7.56 $nc bottom
-mos ncasc_dummy_left $nmos 2 2 1 -11.685 $nc bottom
-mos ncasc_dummy_right $nmos 2 2 1 11.685 $nc bottom
-foreach name {ncasc_a_left ncasc_a_right} {
-    strap $name 0 $m_foldp
-    strap $name 1 $m_outn
-    strap $name 2 $m_foldp
-}
-foreach k {0 2 4} {strap ncasc_b $k $m_foldn}
-foreach k {1 3} {strap ncasc_b $k $m_outp}
-foreach name {ncasc_dummy_left ncasc_dummy_right} {
-    tie $name
-    strap $name 0 $m_vss
-    strap $name 1 $m_vss
-}
-gates ncasc_a_left 0 1
-gates ncasc_b 0 3
-set y [gates ncasc_a_right 0 1]
-bridge ncasc_a_left ncasc_a_right $y
+set y [cascode_group ncasc $nmos $nc bottom $m_foldp $m_outn $m_foldn $m_outp $m_vss]
 stack $x_vcn $y
 riser $x_vcn $y 0.2
 
@@ -506,27 +512,7 @@ foreach {x bottom low high} [list -$x_foldp $m_foldp $l_foldp $h_foldp $x_foldp 
 
 puts "chop_core: PMOS rows"
 
-mos pcasc_a_left $pmos_lvt 2 2 2 -7.56 $pc top
-mos pcasc_b $pmos_lvt 2 2 4 0 $pc top
-mos pcasc_a_right $pmos_lvt 2 2 2 7.56 $pc top
-mos pcasc_dummy_left $pmos_lvt 2 2 1 -11.685 $pc top
-mos pcasc_dummy_right $pmos_lvt 2 2 1 11.685 $pc top
-foreach name {pcasc_a_left pcasc_a_right} {
-    strap $name 0 $t_topp
-    strap $name 1 $t_outn
-    strap $name 2 $t_topp
-}
-foreach k {0 2 4} {strap pcasc_b $k $t_topn}
-foreach k {1 3} {strap pcasc_b $k $t_outp}
-foreach name {pcasc_dummy_left pcasc_dummy_right} {
-    tie $name
-    strap $name 0 $t_vdd
-    strap $name 1 $t_vdd
-}
-gates pcasc_a_left 0 1
-gates pcasc_b 0 3
-set y [gates pcasc_a_right 0 1]
-bridge pcasc_a_left pcasc_a_right $y
+set y [cascode_group pcasc $pmos_lvt $pc top $t_topp $t_outn $t_topn $t_outp $t_vdd]
 stack $x_vcp $y
 riser $x_vcp $y 0.2
 

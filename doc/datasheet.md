@@ -67,6 +67,14 @@ the gm stage's pair runs out of headroom and the offset reads 9.6 mV, so keep th
 
 ## Typical curves
 
+![Input offset over 100 mismatch seeds at tt and slow_cold](offset_histogram.png)
+
+Over 100 mismatch seeds the offset has a mean of 0.38 uV and a sigma of 0.85 uV at tt, and a
+mean of 0.56 uV and a sigma of 1.13 uV at slow_cold, the corner with the widest spread in the
+sign-off run. The worst seed reads 5.56 uV, against the limit of 30 uV, and every seed gave a
+figure. The histogram and its table, doc/offset_sweep.md, are written by `make sweep`
+(corners/sweep.py) from `signoff sim` runs with chop_core extracted.
+
 ![Open-loop gain and phase into 20 pF at tt](open_loop.png)
 
 The open-loop response falls at 40 dB per decade below the integrator's zero near 980 Hz and
