@@ -162,6 +162,7 @@ doc/crossings.md.
        and ``gain100 --corner tt --at common=0.1``, schematic). At fast_hot the pair's sources
        sit level with the fold nodes at 0 V input, and the offset reads 9.6 mV (case F2).
      - Row ``offset_ground`` at 0 V input at tt and slow_cold (1.81 uV and 0.05 uV). The
+       crossing runs print it at the hot crossings too, where it reads 3.7 mV to 7.8 mV. The
        rail-to-rail input is later work.
    * - C3
      - Serious. Source stepping, and after the fold direct iteration too, found res_xhigh_po's

@@ -84,7 +84,8 @@ yet and stand in `signoff/pending`, so the sign-off of the amplifier ends SIGNOF
 
 The crossing corners (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and the passives crossed
 against the transistors) are run outside CI by `make crossings` and recorded in
-doc/crossings.md. The offset over 100 mismatch seeds at tt and slow_cold is run by `make sweep`
+doc/crossings.md. Every row of the specification that binds is met there. The 0 V input row is
+missed at the three hot crossings, as at fast_hot. The offset over 100 mismatch seeds at tt and slow_cold is run by `make sweep`
 and recorded in doc/offset_sweep.md with its histogram (worst 5.56 uV, sigma 1.13 uV at
 slow_cold, chop_core extracted).
 
