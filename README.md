@@ -84,7 +84,7 @@ yet and stand in `signoff/pending`, so the sign-off of the amplifier ends SIGNOF
 
 The crossing corners (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and the passives crossed
 against the transistors) are run outside CI by `make crossings` and recorded in
-doc/crossings.md. Every row of the specification that binds is met there. The 0 V input row is
+doc/crossings.md. Every binding row of the specification that those benches measure is met there. The 0 V input row is
 missed at the three hot crossings, as at fast_hot. The offset over 100 mismatch seeds at tt and slow_cold is run by `make sweep`
 and recorded in doc/offset_sweep.md with its histogram (worst 5.56 uV, sigma 1.13 uV at
 slow_cold, chop_core extracted).
@@ -119,6 +119,10 @@ Run the measurement code's tests:
 ```
 make test
 ```
+
+`.ci/run` installs the Python packages, runs `make test`, draws chop_core and runs both
+sign-off configurations. On a clean clone on eight cores it took 6 min 28 s of wall time
+(2026-12-23).
 
 Every bench target first draws chop_core with Magic (`make layout`), because the benches
 simulate its extracted netlist. Every bench has its own target (`make offset CORNER=slow_cold`,
