@@ -6,36 +6,71 @@ PHASE ?= 1
 RAMP ?= 1u
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test cases plots signoff supply offset loop settle gain100 integrator cmfb cp startup noise resistors crossings sweep clean
+# Python packages live in a local environment
+# The system interpreter is looked up before the environment goes on PATH, so that it can build one.
+VENV := .venv
+SYSTEM_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
+PACKAGES := $(VENV)/installed
+
+BENCHES := supply offset settle gain100 integrator cmfb cp noise resistors
+CHARACTERIZATION := swing cmrange rejection powerup overload clockstop
+
+.PHONY: all venv test cases plots tables characterize spectrum signoff $(BENCHES) $(CHARACTERIZATION) loop startup model crossings sweep clean
 
 all: test signoff
 
+# Local environment from requirements.txt
+venv: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "error: python3 is not on PATH" >&2; exit 1; }
+	test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # Python measurement tests
-test:
-	python3 -m pytest -q tests
+test: $(PACKAGES)
+	$(PYTHON) -m pytest -q tests
 
 # Regenerate the synthetic waveform cases
-cases:
-	cd tests/cases && python3 make_cases.py
+cases: $(PACKAGES)
+	cd tests/cases && $(CURDIR)/$(PYTHON) make_cases.py && $(CURDIR)/$(PYTHON) make_char_cases.py
 
-# Datasheet plots from the last sign-off run (needs matplotlib)
-plots:
-	python3 -m crisp_chop.plots
+# Datasheet plots from the last sign-off run
+plots: $(PACKAGES)
+	$(PYTHON) -m crisp_chop.plots
+
+# Results tables in README.md and doc/datasheet.md from the last sign-off run
+tables: $(PACKAGES)
+	$(PYTHON) -m crisp_chop.tables
 
 # Whole sign-off of every configuration at every corner
-signoff: layout
+signoff: layout $(PACKAGES)
 	signoff run signoff/chop_core.toml
 	signoff run $(CONFIG)
 
 # One bench at one corner
-supply offset settle gain100 integrator cmfb cp noise resistors: layout
+$(BENCHES): layout $(PACKAGES)
 	$(SIM) $@ --corner $(CORNER)
 
-loop: layout
+loop: layout $(PACKAGES)
 	$(SIM) loop --corner $(CORNER) --at phase=$(PHASE)
 
-startup: layout
+startup: layout $(PACKAGES)
 	$(SIM) startup --corner $(CORNER) --at ramp=$(RAMP)
+
+model: layout $(PACKAGES)
+	$(SIM) model --corner $(CORNER)
+
+# Datasheet benches judged by no row, one at one corner
+$(CHARACTERIZATION): layout $(PACKAGES)
+	signoff sim corners/characterize.toml $@ --corner $(CORNER)
+
+# One-second model record at tt and its spectrum, recorded in doc/spectrum.md
+spectrum: layout $(PACKAGES)
+	$(PYTHON) -m crisp_chop.spectrum
 
 # chop_core layout from the kit's device generators
 .PHONY: layout layout-png
@@ -49,12 +84,16 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # Each block's bench at the crossing corners, recorded in doc/crossings.md
-crossings: layout
-	python3 corners/crossings.py
+crossings: layout $(PACKAGES)
+	$(PYTHON) corners/crossings.py
 
 # Offset over 100 seeds at tt and slow_cold, the corner with the widest spread, recorded in doc/offset_sweep.md
-sweep: layout
-	python3 corners/sweep.py --corner tt --corner slow_cold
+sweep: layout $(PACKAGES)
+	$(PYTHON) corners/sweep.py --corner tt --corner slow_cold
+
+# Corner characterization outside the sign-off
+characterize: layout $(PACKAGES)
+	$(PYTHON) corners/characterize.py
 
 clean:
 	rm -rf build

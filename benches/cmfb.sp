@@ -12,13 +12,13 @@ crisp-chop gm-stage common-mode loop, choppers frozen in phase 1, on the schemat
 .include network.sp
 
 * Supply and input
-vdd vdd 0 {vdd}
+.include common.sp
 vss vss 0 0
 vsig sig 0 0.3
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xref ref 0 midref gain=100 common=0.3
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
@@ -46,10 +46,9 @@ set num_threads=1
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xcore.sourcep)) > v(vdd) or abs(v(xcore.sourcen)) > v(vdd)
-  echo "error: the gm stage operating point lies outside the rails"
-  quit
-end
+let sourcep = v(xcore.sourcep)
+let sourcen = v(xcore.sourcen)
+.include rail_check.sp
 
 let common_mode = (v(stagep) + v(stagen))/2
 echo "common_mode_v = $&common_mode"

@@ -4,7 +4,7 @@ crisp-chop gm-stage output capacitance switched by chop_out
 .include ../spice/chop_out.sp
 
 * Supply, input and the integrator's input level
-vdd vdd 0 {vdd}
+.include common.sp
 vsig sig 0 0.3
 rsource sig inp 10k
 rinn sig inn 10k
@@ -40,10 +40,9 @@ set num_threads=1
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xcore.sourcep)) > v(vdd) or abs(v(xcore.sourcen)) > v(vdd)
-  echo "error: the gm stage operating point lies outside the rails"
-  quit
-end
+let sourcep = v(xcore.sourcep)
+let sourcen = v(xcore.sourcen)
+.include rail_check.sp
 echo "stage_v = $&v(stagep)"
 
 * Read the capacitance from the admittance at 100 kHz

@@ -6,12 +6,12 @@ crisp-chop closed-loop gain 100, chopping, two input levels
 .param common=0.3
 
 * Supply and input levels 2 mV apart
-vdd vdd 0 {vdd}
+.include common.sp
 vsig sig 0 pwl(0 {common-1m} 500u {common-1m} 500.1u {common+1m})
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-vref ref 0 {common - (vdd/2 - common)/99}
+xref ref 0 midref gain=100 common={common}
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
@@ -26,10 +26,9 @@ save v(phi1) v(sig) v(out) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
 tran 20n 1.8m
 
 * Refuse a false operating point
-if abs(v(xdut.xcore.sourcep)[0]) > v(vdd)[0] or abs(v(xdut.xcore.sourcen)[0]) > v(vdd)[0]
-  echo "error: the gm stage operating point lies outside the rails"
-  quit
-end
+let sourcep = v(xdut.xcore.sourcep)[0]
+let sourcen = v(xdut.xcore.sourcen)[0]
+.include rail_check.sp
 
 * Write the waveform for the period averages
 let clock = v(phi1)

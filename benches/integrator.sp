@@ -11,13 +11,13 @@ crisp-chop integrator loop and output range, choppers frozen in phase 1
 .include network.sp
 
 * Supply and input
-vdd vdd 0 {vdd}
+.include common.sp
 vss vss 0 0
 vsig sig 0 0.3
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xref ref 0 midref gain=100 common=0.3
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
@@ -40,10 +40,9 @@ set num_threads=1
 * Check the operating point, then reset before every analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xcore.sourcep)) > v(vdd) or abs(v(xcore.sourcen)) > v(vdd)
-  echo "error: the gm stage operating point lies outside the rails"
-  quit
-end
+let sourcep = v(xcore.sourcep)
+let sourcen = v(xcore.sourcen)
+.include rail_check.sp
 
 echo "n1_v = $&v(n1)"
 echo "integrator_v = $&v(xint.output)"

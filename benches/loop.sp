@@ -4,12 +4,12 @@ crisp-chop open loop, choppers frozen in phase {phase}
 .include network.sp
 
 * Supply and input
-vdd vdd 0 {vdd}
+.include common.sp
 vsig sig 0 0.3
 rsource sig inp 10k
 
 * Gain 100 network as the load, with a series test voltage at inn
-vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xref ref 0 midref gain=100 common=0.3
 xnetwork out tap ref 0 gain100
 cload out 0 20p
 vinject tap inn dc 0 ac 1
@@ -26,10 +26,9 @@ set num_threads=1
 * Check the operating point, then reset before every analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xdut.xcore.sourcep)) > v(vdd) or abs(v(xdut.xcore.sourcen)) > v(vdd)
-  echo "error: the gm stage operating point lies outside the rails"
-  quit
-end
+let sourcep = v(xdut.xcore.sourcep)
+let sourcen = v(xdut.xcore.sourcen)
+.include rail_check.sp
 
 * Report the pairs' headroom
 let input_vsd = v(xdut.xinput.tail) - v(xdut.n1)

@@ -6,12 +6,12 @@ crisp-chop chopped-path input noise estimate, choppers frozen in phase 1
 
 * Supply and input
 * The source resistor is kept noiseless so that the figure is the amplifier's own.
-vdd vdd 0 {vdd}
+.include common.sp
 vsig sig 0 dc 0.3 ac 1
 rsource sig inp 10k noisy=0
 
 * Gain 100 network as the load, loop broken at inn
-vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xref ref 0 midref gain=100 common=0.3
 xnetwork out tap ref 0 gain100
 cload out 0 20p
 lbreak tap inn 1e12
@@ -30,10 +30,9 @@ set num_threads=1
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-if abs(v(xdut.xcore.sourcep)) > v(vdd) or abs(v(xdut.xcore.sourcen)) > v(vdd)
-  echo "error: the gm stage operating point lies outside the rails"
-  quit
-end
+let sourcep = v(xdut.xcore.sourcep)
+let sourcen = v(xdut.xcore.sourcen)
+.include rail_check.sp
 
 option numdgt=12
 let degeneration_ohm = -0.05/i(vcopy)

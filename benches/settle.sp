@@ -6,12 +6,12 @@ crisp-chop settling, gain 10, 50 mV step, chopping
 .param common=0.3
 
 * Supply and a 50 mV step that moves the output from vdd/2 - 0.25 V to vdd/2 + 0.25 V
-vdd vdd 0 {vdd}
+.include common.sp
 vsig sig 0 pwl(0 {common-25m} 400u {common-25m} 400.1u {common+25m})
 rsource sig inp 10k
 
 * Gain 10 around mid-supply
-vref ref 0 {common - (vdd/2 - common)/9}
+xref ref 0 midref gain=10 common={common}
 xnetwork out inn ref 0 gain10
 cload out 0 20p
 
@@ -26,10 +26,9 @@ save v(phi1) v(sig) v(out) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
 tran 20n 2m
 
 * Refuse a false operating point
-if abs(v(xdut.xcore.sourcep)[0]) > v(vdd)[0] or abs(v(xdut.xcore.sourcen)[0]) > v(vdd)[0]
-  echo "error: the gm stage operating point lies outside the rails"
-  quit
-end
+let sourcep = v(xdut.xcore.sourcep)[0]
+let sourcen = v(xdut.xcore.sourcen)[0]
+.include rail_check.sp
 
 * Write the waveform for the period averages
 let clock = v(phi1)

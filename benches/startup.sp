@@ -5,29 +5,29 @@ crisp-chop bias start-up
 .param ramp=1u phase=1
 .csparam ramp_s={ramp}
 
-* Ramp the supply under one amplifier in gain 100
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* Ramp a separate supply under one amplifier in gain 100
+vramp vdd_ramp 0 pwl(0 0 {ramp} {vdd})
 vsig sig 0 0.3
 rsource sig inp 10k
-vref ref 0 {0.3 - (vdd/2 - 0.3)/99}
+xref ref 0 midref gain=100 common=0.3
 xnetwork out inn ref 0 gain100
 cload out 0 20p
-xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
+xdut inp inn out phi1 phi1_b phi2 phi2_b vdd_ramp 0 crisp_chop
 
-* Hold a second amplifier on a steady supply
+* Hold a second amplifier on the steady supply
 * The working current is taken from this copy, not from the end of the ramp, so a reference stuck at zero
 * current cannot pass as settled.
-vdd_work vdd_work 0 {vdd}
+.include common.sp
 rsource_work sig inp_work 10k
-vref_work ref_work 0 {0.3 - (vdd/2 - 0.3)/99}
+xref_work ref_work 0 midref gain=100 common=0.3
 xnetwork_work out_work inn_work ref_work 0 gain100
 cload_work out_work 0 20p
-xwork inp_work inn_work out_work phi1 phi1_b phi2 phi2_b vdd_work 0 crisp_chop
+xwork inp_work inn_work out_work phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 
 * Sense each reference through a copy of its unit device
-xsense sense xdut.pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense sense xdut.pbias vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsense sense 0 0
-xsense_work sense_work xwork.pbias vdd_work vdd_work sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense_work sense_work xwork.pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsense_work sense_work 0 0
 
 * Run 300 us past the end of the ramp
@@ -35,13 +35,13 @@ vsense_work sense_work 0 0
 
 .control
 set num_threads=1
-save vsense#branch vsense_work#branch v(xwork.pbias) v(xwork.vcm) v(xwork.vcn) v(xwork.vcp) vdd_work#branch
+save vsense#branch vsense_work#branch v(xwork.pbias) v(xwork.vcm) v(xwork.vcn) v(xwork.vcp) vdd#branch
 run
 
 * Report the working state
 let last = length(time) - 1
 let iwork_ua = vsense_work#branch[last]*1e6
-let iq_ua = -vdd_work#branch[last]*1e6
+let iq_ua = -vdd#branch[last]*1e6
 let pbias_v = v(xwork.pbias)[last]
 let vcm_v = v(xwork.vcm)[last]
 let vcn_v = v(xwork.vcn)[last]

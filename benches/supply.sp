@@ -5,12 +5,12 @@ crisp-chop supply current, gain 100, chopping
 .param common=0.3
 
 * Supply and input
-vdd vdd 0 {vdd}
+.include common.sp
 vsig sig 0 {common}
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-vref ref 0 {common - (vdd/2 - common)/99}
+xref ref 0 midref gain=100 common={common}
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
@@ -25,10 +25,9 @@ save i(vdd) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
 tran 20n 300u
 
 * Refuse a false operating point
-if abs(v(xdut.xcore.sourcep)[0]) > v(vdd)[0] or abs(v(xdut.xcore.sourcen)[0]) > v(vdd)[0]
-  echo "error: the gm stage operating point lies outside the rails"
-  quit
-end
+let sourcep = v(xdut.xcore.sourcep)[0]
+let sourcen = v(xdut.xcore.sourcen)[0]
+.include rail_check.sp
 
 * Average over the last four whole chop periods
 meas tran isupply avg i(vdd) from=100u to=300u

@@ -38,18 +38,65 @@ def _open_loop(run, output):
 def _settling(run, output):
     import matplotlib.pyplot as plt
 
-    wave = read_waveform(run / "settle" / "tt" / "settle.txt", ("time", "clock", "vin", "out"))
-    at, average = moving_period_average(wave.time, wave["out"], CHOP_PERIOD)
-    figure, axis = plt.subplots(figsize=(6, 3.5))
-    axis.plot(wave.time * 1e6, wave["out"], linewidth=0.4, color="lightgrey", label="out")
-    axis.plot(at * 1e6, average, label="chop-period average")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("out (V)")
-    axis.set_title("50 mV step in gain 10, tt, chopping (chop_core extracted)")
-    axis.legend(loc="lower right")
-    axis.grid(True, linewidth=0.3)
+    # The model bench keeps both steps of one corner in its run folder
+    folder = run / "model" / "tt"
+    columns = ("time", "clock", "vin", "out")
+    transistors = read_waveform(folder / "settle.txt", columns)
+    model = read_waveform(folder / "model_settle.txt", columns)
+    final = np.mean(transistors["out"][transistors.time > transistors.time[-1] - 4 * CHOP_PERIOD])
+
+    figure, (whole, tail) = plt.subplots(2, 1, figsize=(6, 5))
+    whole.plot(transistors.time * 1e6, transistors["out"], linewidth=0.4, color="lightgrey",
+               label="out, transistors")
+    for wave, label in ((transistors, "transistors (chop_core extracted)"), (model, "model")):
+        at, average = moving_period_average(wave.time, wave["out"], CHOP_PERIOD)
+        whole.plot(at * 1e6, average, label=f"chop-period average, {label}")
+        tail.plot(at * 1e6, (average - final) / 0.5 * 100, label=label)
+    whole.set_ylabel("out (V)")
+    whole.set_title("50 mV step in gain 10, tt, chopping")
+    whole.legend(loc="lower right", fontsize=7)
+    tail.axhspan(-0.1, 0.1, color="lightgreen", alpha=0.4, label="0.1 % band")
+    tail.set_ylim(-1, 1)
+    tail.set_xlabel("time (us)")
+    tail.set_ylabel("error of the average (% of step)")
+    tail.legend(loc="upper right", fontsize=7)
+    for axis in (whole, tail):
+        axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(output / "settling.png", dpi=80)
+    plt.close(figure)
+
+
+def _noise(run, output):
+    import matplotlib.pyplot as plt
+
+    from .noise import CHOPPED_PATH, _in_path, read_summary
+
+    summary = read_summary(run / "noise" / "tt" / "noise.txt")
+    chopped = {name: value for name, value in summary.devices.items() if _in_path(name, CHOPPED_PATH)}
+    shares = sorted(chopped.items(), key=lambda item: item[1], reverse=True)[:12]
+    # Label each device by its drain and gate nets and size, because extraction renumbers them
+    cells = {}
+    for line in (run / "noise" / "tt" / "cells.spice").read_text().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].lower().startswith("x") and "fet" in words[5]:
+            sizes = dict(word.split("=") for word in words[6:] if "=" in word)
+            cells[words[0].lower()] = f"{words[1]}/{words[2]} {sizes.get('w', '?')}/{sizes.get('l', '?')}"
+    names = []
+    for name, _ in shares:
+        device = name.split("xdut.")[-1].split(".msky130")[0]
+        local = device.split(".")[-1].lower()
+        label = cells.get(local) if device.startswith("xcore.") else None
+        names.append(f"{device} ({label})" if label else device)
+    values = [value / summary.gain * 1e9 for _, value in shares]
+    figure, axis = plt.subplots(figsize=(6, 4))
+    axis.barh(names[::-1], values[::-1])
+    axis.set_xlabel("input-referred density at 20 kHz (nV/rtHz)")
+    axis.set_title("Chopped path's noise sources, tt, 20 kHz (estimate)", fontsize=9)
+    axis.tick_params(axis="y", labelsize=6)
+    axis.grid(True, axis="x", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output / "noise.png", dpi=80)
     plt.close(figure)
 
 
@@ -60,7 +107,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Draw each plot from the run's own waveform files
-    for name, draw in (("open_loop", _open_loop), ("settling", _settling)):
+    for name, draw in (("open_loop", _open_loop), ("settling", _settling), ("noise", _noise)):
         print(f"plots: {name}", file=sys.stderr, flush=True)
         draw(arguments.run, arguments.out)
     return 0

@@ -32,45 +32,66 @@ on both sides.
 
 ## Results
 
-Every figure below is from the sign-off run of 2026-12-23 (`signoff run signoff/crisp_chop.toml`).
-chop_core (chop_in and gm_stage) is simulated from its extracted layout and every other block
-from its schematic, with estimated wire loads. The cmfb bench breaks a loop inside gm_stage, so
-it simulates the schematic of chop_in and gm_stage instead of the drawn core. The offset and
-ripple columns give the worst of ten mismatch seeds at each corner. Corners are tt (1.8 V,
-27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and
-C).
+The tables below are written by `make tables` (crisp_chop/tables.py) from the sign-off run's own
+table, build/signoff/crisp_chop/spec/values.csv, of the run named in their first line
+(`signoff run signoff/crisp_chop.toml`). In that run chop_core (chop_in and gm_stage) is
+simulated from its extracted layout and every other block from its schematic, with estimated
+wire loads, so the View column reads schematic for every bench that holds chop_core. The cmfb
+bench breaks a loop inside gm_stage and simulates the schematic of chop_in and gm_stage. The
+model rows compare the real-number model with the transistors at each corner. The offset and
+ripple columns give the worst of ten mismatch seeds. Corners are tt (1.8 V, 27 C), slow_cold
+(ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
 
-| Row | Limit | tt | slow_cold | fast_hot | View | Status |
-|---|---|---|---|---|---|---|
-| Supply current (uA) | at most 26 | 17.8 | | | extracted core | met |
-| Input offset, gain 100 (uV) | at most 30 | 2.23 | 2.75 | 1.97 | extracted core | met |
-| Unity-gain frequency into 20 pF (kHz) | at least 150 | 244 | 174 | 331 | extracted core | met |
-| Phase margin, choppers held in each phase (deg) | at least 50 | 78.0 | 78.8 | 75.6 | extracted core | met |
-| Settling to 0.1 %, 50 mV step, gain 10 (us) | at most 1000 | 578 | 645 | 496 | extracted core | met |
-| Gain error, gain 100 (%) | at most 0.1 | 0.0056 | | | extracted core | met |
-| Gain error, gain 10 (%) | at most 0.1 | 0.0005 | 0.0008 | 0.0004 | extracted core | met |
-| Integrator loop phase margin (deg) | at least 60 | 65.4 | 69.5 | 61.8 | extracted core | met |
-| Common-mode loop phase margin (deg) | at least 60 | 93.8 | 96.7 | 91.9 | schematic | met |
-| Bias start-up after a 1 us ramp (us) | at most 100 | 5.5 | 21.5 | 4.5 | extracted core | met |
-| Model settling against transistors (%) | at most 15 | | | | | not built |
-| Ripple, gain 100, stretch (mVpp) | at most 2 | 3.38 | 2.05 | 5.74 | extracted core | missed |
-| Input noise at 100 Hz, stretch, estimate (nV/rtHz) | at most 80 | 124 | 127 | 115 | extracted core | missed |
+<!-- results table: written by crisp_chop/tables.py from build/signoff/crisp_chop/spec/values.csv; do not edit -->
+
+Sign-off run of 2026-12-23, verdict PASS. Each corner column gives the worst value over that
+corner's mismatch samples and bench settings, the one nearest the limit. In the View column,
+schematic means that at least one of the bench's blocks ran from its schematic, and as
+configured that each ran from its layout where it has one. Run `make tables` after `make
+signoff` to bring the table up to date.
+
+| Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
+|---|---|---|---|---|---|---|---|
+| supply_current | at most 26 | 17.8 | not required | not required | uA | schematic | met |
+| offset | at most 30 | 2.23 | 2.75 | 1.97 | uV | schematic | met |
+| ugf | at least 150 | 244 | 174 | 331 | kHz | schematic | met |
+| phase_margin | at least 50 | 78.0 | 78.8 | 75.6 | deg | schematic | met |
+| settling | at most 1000 | 578 | 645 | 496 | us | schematic | met |
+| model_settling | at most 15 | 2.07 | 1.43 | 6.62 | % | schematic | met |
+| gain_100 | at most 0.1 | 0.00560 | not required | not required | % | schematic | met |
+| gain_10 | at most 0.1 | 0.000511 | 0.000767 | 0.000439 | % | schematic | met |
+| integrator_pm | at least 60 | 65.4 | 69.5 | 61.8 | deg | schematic | met |
+| cmfb_pm | at least 60 | 93.8 | 96.7 | 91.9 | deg | schematic | met |
+| startup | at most 100 | 5.45 | 21.5 | 4.47 | us | schematic | met |
+| ripple (stretch) | at most 2 | 3.38 | 2.05 | 5.74 | mV | schematic | stretch missed |
+| noise (stretch) | at most 80 | 124 | 127 | 115 | nV/rtHz | schematic | stretch missed |
+
+The model against the transistors, gain 10, 50 mV step (model bench of the same run; the model's parameters come from block runs at each corner with chop_core extracted):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| model settling time (us) | 566 | 654 | 463 |
+| transistors' settling time (us) | 578 | 645 | 496 |
+| difference (%) | 2.07 | 1.43 | 6.62 |
+
+The project's own rows, which hold the budgets between the blocks:
+
+| Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
+|---|---|---|---|---|---|---|---|
+| gain_ratio | at least 2000 | 10513 | 11308 | 8901 | - | schematic | met |
+| gm3_r3 | at least 1500 | 9213 | 9228 | 8381 | - | schematic | met |
+| cp | at most 75 | 40.9 | 41.4 | 40.5 | fF | schematic | met |
+| gain_ratio_low_supply | at least 2000 | 10193 | 11308 | 8244 | - | schematic | met |
+| gm3_r3_low_supply | at least 1500 | 8884 | 9228 | 7667 | - | schematic | met |
+| offset_ground | at most 30 | 1.81 | 0.0465 | not required | uV | schematic | met |
+| fz | at least 700 | 978 | 894 | 1170 | Hz | schematic | met |
+| rz_tempco | at least 300 | 496 | not required | not required | ppm/K | as configured | met |
+
+<!-- end of results table -->
 
 The noise figure is the chopped path's .noise density at 20 kHz with the choppers static,
 referred to the input, with the degeneration's 4kTR added by hand. Why the two stretch rows are
 missed, and what meeting them would take, is in doc/noise_and_ripple.md.
-
-The project's own rows hold the budgets that connect the blocks:
-
-| Row | Limit | tt | slow_cold | fast_hot | View | Status |
-|---|---|---|---|---|---|---|
-| Chopped-path gain ratio, gm3 R3 gm_int / gm1 | at least 2000 | 10513 | 11308 | 8901 | extracted core | met |
-| The same at 1.62 V | at least 2000 | 10193 | 11308 | 8244 | extracted core | met |
-| gm3 R3 | at least 1500 | 9213 | 9228 | 8381 | extracted core | met |
-| The same at 1.62 V | at least 1500 | 8884 | 9228 | 7667 | extracted core | met |
-| Cp that chop_out swaps on each side (fF) | at most 75 | 40.9 | 41.4 | 40.5 | extracted core | met |
-| Input offset at 0 V input common mode, nominal (uV) | at most 30 | 1.81 | 0.05 | | extracted core | met |
-| Rz temperature coefficient (ppm/K) | at least 300 | 496 | | | schematic | met |
 
 The 0 V row leaves out fast_hot, where the gm stage's pair runs out of headroom at 0 V input and
 the offset reads 9.6 mV. The specification fixes the input common mode at 0.3 V.
@@ -79,8 +100,17 @@ chop_core is drawn by `layout/chop_core.tcl` from the kit's device generators. I
 (`signoff run signoff/chop_core.toml`, 2026-12-23) finds no DRC error in the kit's KLayout deck or
 Magic's full rules, matches LVS, and reads Cp at 40.5 to 41.4 fF on the extracted core. It
 measures 107 um by 95.6 um, 10,229 um2 (not a specification figure). The picture is
-doc/chop_core_layout.png. The model, its settling row and the second circuit fault are not built
-yet and stand in `signoff/pending`, so the sign-off of the amplifier ends SIGNOFF OPEN.
+doc/chop_core_layout.png. Both configurations ended SIGNOFF PASS in that run, and
+`signoff/pending` is empty.
+
+The real-number model, model/crisp_chop.sv, takes its parameters from block runs at each corner
+and settles within 2.1 %, 1.4 % and 6.6 % of the transistors at tt, slow_cold and fast_hot (the
+model_settling row above). `make spectrum` runs it for one second at tt and writes its output
+spectrum (doc/spectrum.png, doc/spectrum.md). The datasheet, doc/datasheet.md, gives how to
+connect and clock the amplifier, every figure above, and the figures an integrator needs beside
+them (output swing, input common-mode range, PSRR and CMRR, power-up and overload recovery, and
+the offset when the clocks stop), which `make characterize` runs outside CI into
+doc/characterization.md.
 
 The crossing corners (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and the passives crossed
 against the transistors) are run outside CI by `make crossings` and recorded in
@@ -103,10 +133,11 @@ There is no enable, trim or bias pin. The clocks come from the host's clock buff
 
 ## Running it
 
-You need ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, Python 3.11
-with numpy, scipy and pytest, and the `signoff` command, which the project uses to run its benches
-and judge every figure against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. A run
-that ends SIGNOFF OPEN has failed only on the items listed in `signoff/pending`.
+The machine must provide ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, Netgen and
+KLayout, Icarus Verilog, Python 3.11 and the `signoff` command, which the project needs to run
+its benches and judge every figure against the specification. Only a run whose last line reads
+SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in
+`signoff/pending`.
 
 Run the amplifier's main bench, the gain-100 closed loop with chopping, at the typical corner:
 
@@ -120,14 +151,16 @@ Run the measurement code's tests:
 make test
 ```
 
-`.ci/run` installs the Python packages, runs `make test`, draws chop_core and runs both
-sign-off configurations. On a clean clone on eight cores it took 6 min 28 s of wall time
-(2026-12-23).
+Both commands first install the Python packages of requirements.txt into a local environment,
+.venv, and every make target runs Python from there. `.ci/run` installs the Debian packages
+that it uses (make, patch, python3-venv, iverilog), builds the same environment with
+`make venv`, runs `make test`, draws chop_core and runs both sign-off configurations.
 
 Every bench target first draws chop_core with Magic (`make layout`), because the benches
 simulate its extracted netlist. Every bench has its own target (`make offset CORNER=slow_cold`,
-`make loop PHASE=2`, `make startup RAMP=1m`), and `make signoff` runs the whole sign-off of both
-configurations at every corner. The offset, supply, gain100 and settle benches take the input
-common mode as a parameter, for example
-`signoff sim signoff/crisp_chop.toml offset --corner tt --at common=0.1`. The
-setup of a new checkout is in DEVELOPERS.md, and the datasheet is in doc/datasheet.md.
+`make loop PHASE=2`, `make startup RAMP=1m`, `make model CORNER=fast_hot`, `make cp`), and `make
+signoff` runs the whole sign-off of both configurations at every corner. The offset, supply,
+gain100 and settle benches take the input common mode as a parameter, for example
+`signoff sim signoff/crisp_chop.toml offset --corner tt --at common=0.1`. The benches share
+their supply, mid-supply reference and operating-point check through benches/common.sp and
+benches/rail_check.sp. The setup of a new checkout is in DEVELOPERS.md.

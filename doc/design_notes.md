@@ -203,3 +203,40 @@ would leave behind. It now runs two whole amplifiers, one on the ramped supply a
 steady supply, and senses each reference through a unit copy on pbias. With the real loads,
 start_us at tt after a 1 us ramp rose from 1.93 us to 5.2 us
 (`signoff sim signoff/crisp_chop.toml startup --corner tt --at ramp=1u`, schematic).
+
+## Model step read with a smeared edge
+
+The model's testbench first wrote one row a step, 50 ns after each grid point, so the file drew
+the 50 mV input step as a 100 ns ramp across the clock edge at 400 us. The period averages then
+put 12.5 uV of the step into the window before it, and the model's gain error read 0.025 %
+against the transistors' 0.0005 %. The testbench now writes a row on each side of the step, 2 ps
+apart. The gain error reads 0.0006 % at tt and the settling time is unchanged at 565.8 us
+(Icarus run of model/tb_step.sv with the tt parameters of the sign-off run of 2026-12-23).
+
+## Block decks that disagreed with the loop bench
+
+The first model decks read Cp at 50.8 fF, against the cp bench's 40.9 fF, because they held the
+common mode of both stage outputs and so read the common-mode loop's response as capacitance.
+The swap deck now holds only their difference. At ngspice's default tolerance two slow_cold runs
+gave gm3 0.3 % apart, and at reltol=1e-5 the sweeps fell back on the transient solve and read a
+gm-stage offset of -2.1 mV at a nominal corner. The decks now run at reltol=1e-4, start each
+sweep from the held operating point and refuse a log that shows the transient fallback. The
+kit's mismatch draw at a seed depends on every device in a deck, so the held deck repeats the
+amplifier deck's instances in the same order. With these fixes the block figures predict the
+loop bench's fz within 1 % and its frozen gain ratio within 0.2 % at every corner.
+
+## DC sweeps of the swing and common-mode benches
+
+DC sweeps of the output swing and the input common mode needed source stepping at nearly every
+point at slow_cold, fell back on transient operating points and once found a false one, which
+the rail check refused. Both benches now ramp slowly with the choppers held. The upper
+common-mode edge at slow_cold moves by about 15 mV between ramp rates of 1 and 0.0625 V/s, which
+doc/characterization.md states. At fast_hot the common-mode limits still hold where the ramp
+stops, 0.1 V below vdd, because a starved pair's source rises a few tens of uV above vdd there
+and the rail check refuses any point above vdd. That cell stays an error in
+doc/characterization.md; its bound is quoted in the datasheet.
+
+## Spectrum run refused by signoff sim
+
+`make spectrum` first asked `signoff sim` for one mismatch sample, which it refuses (it draws
+none or two or more). The script now asks for at least two and reads sample 1.
