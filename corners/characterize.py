@@ -16,6 +16,7 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 SEED_CORNER = "tt"
 SEEDS = 10
 FIGURES = (
+    ("supply", "iq_ua", "supply current (uA)", "gain 100, chopping, mean over four whole chop periods"),
     ("swing", "out_low_v", "lowest output (V)", "gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps"),
     ("swing", "out_high_v", "highest output (V)", "as above"),
     ("cmrange", "cm_low_v", "lowest input common mode (V)", "gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps"),
@@ -30,7 +31,7 @@ FIGURES = (
     ("clockstop", "clockstop_offset_uv", "offset with the clocks stopped (uV)", "gain 100, phase 1 held, nominal devices"),
 )
 BENCHES = tuple(dict.fromkeys(bench for bench, *_ in FIGURES))
-LONGEST_FIRST = ("rejection", "overload", "powerup", "cmrange", "swing", "clockstop")
+LONGEST_FIRST = ("rejection", "overload", "powerup", "cmrange", "supply", "swing", "clockstop")
 SEED_CONFIG = """\
 include = "{config}"
 

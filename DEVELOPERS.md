@@ -92,10 +92,23 @@ and waveform, and model_parameters.txt. `python3 -m crisp_chop.extract` runs the
 alone. `make spectrum` renders the one-second record at tt and writes doc/spectrum.md and
 doc/spectrum.png.
 
-The benches share benches/common.sp (the supply source and the mid-supply reference, `midref`)
+benches/CAVEATS.md lists the simulator's and the models' caveats. The benches share benches/common.sp (the supply source and the mid-supply reference, `midref`)
 and benches/rail_check.sp, which a deck includes in its control section after setting
 `sourcep` and `sourcen` to the gm stage's pair sources, to refuse a false operating point.
 
 The datasheet benches that no row judges (swing, cmrange, rejection, powerup, overload,
 clockstop) live in corners/characterize.toml, outside CI, and `make characterize` runs them at
 the three corners into doc/characterization.md and the datasheet's table.
+
+## Planted faults
+
+| patch | slip | check it must fail |
+|---|---|---|
+| tests/faults/chop_out_wrong_phase.patch | chop_out takes the clock phases swapped | gain_100 (crisp_chop.toml) |
+| tests/faults/rz_length.patch | Rz entered with twice its length | fz (crisp_chop.toml) |
+| tests/faults/chop_core_clock_swap.patch | the input chopper's PMOS clock labels swapped in the layout script | LVS (chop_core.toml) |
+
+The Rz fault also moves the model. With it applied, the model bench at tt read fz 494 Hz in place
+of 988 Hz, and settling times of 811 us for the model and 849 us for the transistors, in place
+of 566 us and 578 us (`signoff sim signoff/crisp_chop.toml model --corner tt` on a patched copy,
+2026-12-23, chop_core extracted).

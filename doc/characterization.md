@@ -26,6 +26,7 @@ average of the output stays within 0.1 % of its final value.
 
 | figure | condition | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
+| supply current (uA) | gain 100, chopping, mean over four whole chop periods | 17.81 | 12.48 | 24.01 |
 | lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01224 | 0.01086 | 0.01941 |
 | highest output (V) | as above | 1.753 | 1.578 | 1.924 |
 | lowest input common mode (V) | gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps | -0.02027 | -0.1643 | 0.11 |
@@ -56,11 +57,12 @@ CPU seconds of each run, one ngspice thread each.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
+| supply | 10 | 11 | 11 |
 | swing | 10 | 10 | 11 |
-| cmrange | 28 | 25 | 30 |
-| rejection | 217 | 222 | 219 |
-| powerup | 71 | 71 | 70 |
-| overload | 132 | 133 | 132 |
+| cmrange | 28 | 26 | 30 |
+| rejection | 216 | 224 | 217 |
+| powerup | 71 | 72 | 72 |
+| overload | 131 | 131 | 131 |
 | clockstop | 2 | 2 | 2 |
 | clockstop, 10 seeds | 7 | | |
 

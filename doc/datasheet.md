@@ -133,6 +133,7 @@ Transistors, chop_core extracted, from `make characterize` of 2026-12-23 (doc/ch
 
 | figure | condition | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
+| supply current (uA) | gain 100, chopping, mean over four whole chop periods | 17.81 | 12.48 | 24.01 |
 | lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01224 | 0.01086 | 0.01941 |
 | highest output (V) | as above | 1.753 | 1.578 | 1.924 |
 | lowest input common mode (V) | gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps | -0.02027 | -0.1643 | 0.11 |
@@ -148,7 +149,7 @@ Transistors, chop_core extracted, from `make characterize` of 2026-12-23 (doc/ch
 
 <!-- end of characterization table -->
 
-The supply current is judged at tt alone by its row (17.8 uA). The swing and common-mode ranges
+The supply row judges tt alone, and the table gives the other corners. The swing and common-mode ranges
 hold the choppers in phase 1 and ramp slowly in place of a DC sweep. The common-mode range ends
 where the offset moves by 100 uV or the open-loop gain falls below 100 dB. At fast_hot both
 limits still hold where the bench's ramp stops, 0.1 V below vdd, so that cell reads error and
@@ -239,6 +240,9 @@ estimate from the schematics by `python3 -m crisp_chop.area`, so expect the draw
 be somewhat larger than 61,700 um2. Neither figure is a specification limit.
 
 ## Known limitations
+
+benches/CAVEATS.md lists the limits of the simulator, the kit's models and the model that these
+figures rest on.
 
 - The ripple and noise stretch rows are not met. The ripple comes from the gm stage's own
   offset, which the integrator turns into a triangle at the chopping frequency. Meeting either

@@ -1,0 +1,25 @@
+# Model caveats
+
+These limits of the simulator, the kit's models and the real-number model shape what the
+benches can show. Read them before you trust a figure outside the conditions that a bench
+sets.
+
+- ngspice drops res_xhigh_po's temperature coefficient, so the gm stage's degeneration does not
+  drift with temperature in simulation. Rz and the bias resistor are res_high_po, whose
+  coefficient ngspice keeps (the resistors bench prints it).
+- res_xhigh_po can give a false operating point hundreds of volts outside the rails. Every
+  bench that holds the gm stage includes rail_check.sp, which refuses such a point, and the
+  clamp diodes in gm_stage keep the solver off that branch.
+- ngspice gives no noise in a transient and has no periodic noise analysis. Every noise figure
+  is an estimate from .noise with the choppers static, and the degeneration bodies' 4kTR is
+  added by hand because ngspice gives them none.
+- Junction areas default to zero, so every transistor carries ad, as, pd and ps. Wire loads
+  outside chop_core are estimates in spice/wire_loads.sp.
+- The kit's mismatch draw at a seed depends on every device in a deck, so two decks at the
+  same seed do not draw the same offsets unless they hold the same devices in the same order.
+- The real-number model is linearised each 100 ns step, its noise sources are white, and it
+  holds the gm stage's clip and the class-A output limit but no slew limit of the integrator.
+  It leaves out the choppers' charge injection, so its ripple comes from the gm stage's offset
+  alone.
+- A stopped clock leaves the choppers in whichever phase they held. The clockstop bench holds
+  phase 1.
