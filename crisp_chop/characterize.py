@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import CHOP_PERIOD, MeasurementError, chop_edges
+from .measure import CHOP_PERIOD, MeasurementError, chop_edges, last_exit
 from .waveform import PiecewiseLinear, WaveformError, check_stop, read_waveform
 
 SWING_TOLERANCE = 0.01
@@ -353,22 +353,10 @@ def recovery(time, clock, out, release, stop, period=CHOP_PERIOD, band=RECOVERY_
     grid = np.union1d(response.time, response.time + length)
     grid = grid[(grid >= release) & (grid <= final_window[1])]
     grid = np.union1d(grid, [release])
-    outside = np.flatnonzero(excess(grid) > 0)
-    if outside.size == 0:
+    found = last_exit(excess, grid, length)
+    if found is None:
         return Recovery(time=0.0, release=release, final=final, band=half_width, exit_time=None)
-
-    # Bisect the last exit from the band
-    last = int(outside[-1])
-    leave = grid[last]
-    if last + 1 < grid.size:
-        inside = grid[last + 1]
-        while inside - leave > 1e-9 * length:
-            middle = (leave + inside) / 2
-            if excess(middle) > 0:
-                leave = middle
-            else:
-                inside = middle
-        leave = inside
+    last, leave = found
     if leave >= final_window[0]:
         raise MeasurementError(
             f"not settled: the chop-period average of out is still "

@@ -134,6 +134,25 @@ def chop_edges(time, clock, period=CHOP_PERIOD):
     return edges
 
 
+def last_exit(excess, grid, length):
+    """Index of the last grid point outside the band and the bisected time of the exit after it."""
+    outside = np.flatnonzero(excess(grid) > 0)
+    if outside.size == 0:
+        return None
+    last = int(outside[-1])
+    leave = grid[last]
+    if last + 1 < grid.size:
+        inside = grid[last + 1]
+        while inside - leave > 1e-9 * length:
+            middle = (leave + inside) / 2
+            if excess(middle) > 0:
+                leave = middle
+            else:
+                inside = middle
+        leave = inside
+    return last, leave
+
+
 def period_means(time, values, edges):
     """Exact mean over each whole period between consecutive edges."""
     edges = np.asarray(edges, dtype=float)
@@ -306,22 +325,10 @@ def settling(time, clock, vin, out, period=CHOP_PERIOD, band=SETTLING_BAND):
     # old level. A response that settles within that first period would read 0 us.
     grid = np.union1d(response.time, response.time + length)
     grid = grid[(grid > step.time) & (grid <= response.stop)]
-    outside = np.flatnonzero(excess(grid) > 0)
-    if outside.size == 0:
+    found = last_exit(excess, grid, length)
+    if found is None:
         return Settling(step=step, time=0.0, exit_time=None, band=half_width)
-
-    # Bisect the last exit from the band
-    last = int(outside[-1])
-    leave = grid[last]
-    if last + 1 < grid.size:
-        inside = grid[last + 1]
-        while inside - leave > 1e-9 * length:
-            middle = (leave + inside) / 2
-            if excess(middle) > 0:
-                leave = middle
-            else:
-                inside = middle
-        leave = inside
+    last, leave = found
 
     if leave >= step.after[0]:
         raise MeasurementError(

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model" / "crisp_chop.sv"
+CLOCKS = ROOT / "model" / "chop_clocks.sv"
 STEP_BENCH = ROOT / "model" / "tb_step.sv"
 RECORD_BENCH = ROOT / "model" / "tb_record.sv"
 
@@ -69,7 +70,7 @@ def run(bench, folder, parameter_text, defines, report=print):
     # Compile
     command = ["iverilog", "-g2012", "-I", str(folder), "-s", top, "-o", str(binary)]
     command += [f"-P{top}.{name}={value}" for name, value in defines.items()]
-    command += [str(MODEL), str(bench)]
+    command += [str(MODEL), str(CLOCKS), str(bench)]
     report(f"model: compiling {bench.name}")
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(result.stdout + result.stderr)

@@ -13,8 +13,6 @@ module tb_record;
     parameter real GAIN = 100.0;
     parameter string WAVEFORM = "model_record.txt";
 
-    localparam real PERIOD_NS = 50.0e3;
-    localparam real GAP_NS = 100.0;
     localparam real TWO_PI = 6.283185307179586;
 
     real sig;
@@ -37,17 +35,10 @@ module tb_record;
         .out(out)
     );
 
-    // Non-overlapping clocks, phase 1 first
-    initial begin
-        phi1 = 1'b1;
-        phi2 = 1'b0;
-        forever begin
-            #(PERIOD_NS / 2.0 - GAP_NS) phi1 = 1'b0;
-            #(GAP_NS) phi2 = 1'b1;
-            #(PERIOD_NS / 2.0 - GAP_NS) phi2 = 1'b0;
-            #(GAP_NS) phi1 = 1'b1;
-        end
-    end
+    chop_clocks clocks (
+        .phi1(phi1),
+        .phi2(phi2)
+    );
 
     // Reference that centres the output at vdd/2, and the input tone
     initial begin

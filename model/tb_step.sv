@@ -12,8 +12,6 @@ module tb_step;
     parameter real GAIN = 10.0;
     parameter string WAVEFORM = "model_settle.txt";
 
-    localparam real PERIOD_NS = 50.0e3;
-    localparam real GAP_NS = 100.0;
 
     real sig;
     real ref_level;
@@ -32,17 +30,10 @@ module tb_step;
         .out(out)
     );
 
-    // Non-overlapping clocks, phase 1 first
-    initial begin
-        phi1 = 1'b1;
-        phi2 = 1'b0;
-        forever begin
-            #(PERIOD_NS / 2.0 - GAP_NS) phi1 = 1'b0;
-            #(GAP_NS) phi2 = 1'b1;
-            #(PERIOD_NS / 2.0 - GAP_NS) phi2 = 1'b0;
-            #(GAP_NS) phi1 = 1'b1;
-        end
-    end
+    chop_clocks clocks (
+        .phi1(phi1),
+        .phi2(phi2)
+    );
 
     // Reference that centres the output at vdd/2, and the step
     // Rows just before and after the step keep its edge sharp in the file, because the

@@ -82,8 +82,8 @@ its histogram). Both files are written by their scripts and are not edited by ha
 
 ## The model and its bench
 
-model/crisp_chop.sv is the real-number model and model/tb_step.sv and model/tb_record.sv its
-testbenches. The model bench, `make model CORNER=...`, is a command bench
+model/crisp_chop.sv is the real-number model, model/chop_clocks.sv its clock source, and
+model/tb_step.sv and model/tb_record.sv its testbenches. The model bench, `make model CORNER=...`, is a command bench
 (`python3 -m crisp_chop.model_bench`). It builds its block decks from benches/model/ with
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (crisp_chop/deck.py), derives the parameters
 (crisp_chop/extract.py), runs the model's step in Icarus (crisp_chop/model.py) and the
