@@ -2,7 +2,8 @@
 
 crisp-chop is a chopper-stabilized operational amplifier with multipath compensation for the
 sensor front end of a low-power microcontroller in SKY130. It holds the untrimmed input offset
-under 30 uV at every corner and mismatch draw on about 18 uA. A two-stage Miller path sets the
+under 30 uV at every corner and mismatch draw on about 18 uA (the offset and supply rows of
+the sign-off run below, transistors). A two-stage Miller path sets the
 bandwidth. A chopped gm stage and an integrator run beside it, take over below about 1 kHz and
 divide the wideband path's offset and 1/f noise by their own gain. You give it a supply of
 1.62 V to 1.98 V, a feedback network and two non-overlapping 20 kHz clocks.
@@ -31,7 +32,8 @@ block diagram shows the blocks and their nets.
 There is no enable, trim or bias pin, and the bias starts itself. Close the loop with a
 resistive network of about 1 Mohm in total, and return its bottom to a reference that centres
 the output at vdd/2 for your input common mode. A lower total resistance loads the class-A
-output, whose pull-up current source carries about 4.3 uA at tt. The benches use identical kit
+output, whose pull-up current source carries about 4.3 uA at tt (i2_max in the model bench's
+parameters of the sign-off run, chop_core extracted). The benches use identical kit
 res_high_po units, 990 kohm and 10 kohm in gain 100, 900 kohm and 100 kohm in gain 10, so that
 the ratio holds over process and temperature.
 
@@ -247,11 +249,13 @@ figures rest on.
 - The ripple and noise stretch rows are not met. The ripple comes from the gm stage's own
   offset, which the integrator turns into a triangle at the chopping frequency. Meeting either
   row would need a larger gm stage or a ripple-reduction loop (doc/noise_and_ripple.md).
-- The gm stage's output current clips at its top loads' current, 0.23 uA at tt, which is a
-  differential input of about 40 mV, so a large step slews the integrator for a moment. The
+- The gm stage's output current clips at its top loads' current, 0.23 uA at tt (i3_max in the
+  model bench's parameters of the sign-off run, chop_core extracted), which is a differential
+  input of about 40 mV, so a large step slews the integrator for a moment. The
   model carries this clip.
 - ngspice drops res_xhigh_po's temperature coefficient, so the gm stage's degeneration does not
   drift in simulation as it will in silicon.
 - With the choppers swapping Cp, the chopped path's low-frequency gain over the wideband path
-  is about 3,000 in the model, against about 10,500 with the choppers frozen (the gain_ratio
-  row), because 1 / (2 fchop Cp) then limits R3.
+  is about 3,000 in the model (predicted_gain_ratio of the model bench in the sign-off run, from
+  extracted block figures), against about 10,500 with the choppers frozen (the gain_ratio row,
+  transistors), because 1 / (2 fchop Cp) then limits R3.

@@ -223,15 +223,18 @@ gm-stage offset of -2.1 mV at a nominal corner. The decks now run at reltol=1e-4
 sweep from the held operating point and refuse a log that shows the transient fallback. The
 kit's mismatch draw at a seed depends on every device in a deck, so the held deck repeats the
 amplifier deck's instances in the same order. With these fixes the block figures predict the
-loop bench's fz within 1 % and its frozen gain ratio within 0.2 % at every corner.
+loop bench's fz within 1 % and its frozen gain ratio within 0.2 % at every corner (model bench
+runs of 2026-12-23 at tt, slow_cold and fast_hot against the loop bench of the sign-off run of
+the same day, both with chop_core extracted).
 
 ## DC sweeps of the swing and common-mode benches
 
 DC sweeps of the output swing and the input common mode needed source stepping at nearly every
 point at slow_cold, fell back on transient operating points and once found a false one, which
 the rail check refused. Both benches now ramp slowly with the choppers held. The upper
-common-mode edge at slow_cold moves by about 15 mV between ramp rates of 1 and 0.0625 V/s, which
-doc/characterization.md states. At fast_hot the common-mode limits still hold where the ramp
+common-mode edge at slow_cold moves by about 15 mV between ramp rates of 1 and 0.0625 V/s
+(scratch `signoff sim` runs of the cmrange bench at slow_cold, 2026-12-23, chop_core
+extracted), which doc/characterization.md states. At fast_hot the common-mode limits still hold where the ramp
 stops, 0.1 V below vdd, because a starved pair's source rises a few tens of uV above vdd there
 and the rail check refuses any point above vdd. That cell stays an error in
 doc/characterization.md; its bound is quoted in the datasheet.
