@@ -6,6 +6,10 @@ PHASE ?= 1
 RAMP ?= 1u
 SIM := signoff sim $(CONFIG)
 
+# Input common mode and clock skew, passed on only when set
+INPUT := $(if $(COMMON),--at common=$(COMMON)) $(if $(BELOW_VDD),--at below_vdd=$(BELOW_VDD))
+CLOCKS := $(if $(SKEW),--at skew=$(SKEW))
+
 # Python packages live in a local environment
 # The system interpreter is looked up before the environment goes on PATH, so that it can build one.
 VENV := .venv
@@ -14,10 +18,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON := $(VENV)/bin/python3
 PACKAGES := $(VENV)/installed
 
-BENCHES := supply offset settle gain100 integrator cmfb cp noise resistors
+CHOPPING := supply offset settle gain100
+BENCHES := integrator cmfb cp noise resistors switches
 CHARACTERIZATION := swing cmrange rejection powerup overload clockstop
 
-.PHONY: all venv test cases plots tables characterize spectrum signoff $(BENCHES) $(CHARACTERIZATION) loop startup model crossings sweep clean
+.PHONY: all venv test cases plots tables characterize spectrum signoff $(CHOPPING) $(BENCHES) $(CHARACTERIZATION) loop buffer startup model crossings sweep common-mode clean
 
 all: test signoff
 
@@ -52,11 +57,14 @@ signoff: layout $(PACKAGES)
 	signoff run $(CONFIG)
 
 # One bench at one corner
+$(CHOPPING): layout $(PACKAGES)
+	$(SIM) $@ --corner $(CORNER) $(INPUT) $(CLOCKS)
+
 $(BENCHES): layout $(PACKAGES)
 	$(SIM) $@ --corner $(CORNER)
 
-loop: layout $(PACKAGES)
-	$(SIM) loop --corner $(CORNER) --at phase=$(PHASE)
+loop buffer: layout $(PACKAGES)
+	$(SIM) $@ --corner $(CORNER) --at phase=$(PHASE) $(INPUT)
 
 startup: layout $(PACKAGES)
 	$(SIM) startup --corner $(CORNER) --at ramp=$(RAMP)
@@ -87,9 +95,13 @@ layout-png: layout
 crossings: layout $(PACKAGES)
 	$(PYTHON) corners/crossings.py
 
-# Offset over 100 seeds at tt and slow_cold, the corner with the widest spread, recorded in doc/offset_sweep.md
+# Offset over 100 seeds at 0.3 V at tt and slow_cold, at 0 V at fast_hot and at vdd at slow_cold, recorded in doc/offset_sweep.md
 sweep: layout $(PACKAGES)
-	$(PYTHON) corners/sweep.py --corner tt --corner slow_cold
+	$(PYTHON) corners/sweep.py --case tt --case slow_cold --case fast_hot:common=0 --case slow_cold:below_vdd=0
+
+# Offset and UGF over the input common mode at every corner, recorded in doc/common_mode.md
+common-mode: layout $(PACKAGES)
+	$(PYTHON) corners/common_mode.py
 
 # Corner characterization outside the sign-off
 characterize: layout $(PACKAGES)

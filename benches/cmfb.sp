@@ -23,16 +23,16 @@ xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 * Chopper core with its common-mode loop brought out
-.subckt core_open inp inn outp outn phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm cmfb nload
+.subckt core_open inp inn outp outn phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm vsw cmfb nload
 xchop inp inn gatep gaten phi1 phi1_b phi2 phi2_b vdd vss chop_in
-xstage gatep gaten outp outn vdd vss pbias vcn vcp vcm cmfb nload sourcep sourcen foldp foldn gm_stage
+xstage gatep gaten outp outn vdd vss pbias vcn vcp vcm vsw cmfb nload tail sourcep sourcen foldp foldn ntail nsourcep nsourcen gm_stage
 .ends core_open
 
 * Amplifier as in crisp_chop, with the common-mode loop opened
-xbias vdd vss pbias vcm vcn vcp bias
-xinput inp inn n1 vdd vss pbias input_stage
+xbias vdd vss pbias vcm vcn vcp vsw bias
+xinput inp inn n1 vdd vss pbias vsw input_stage
 xoutput n1 out vdd vss pbias output_stage
-xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm cmfb nload core_open
+xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm vsw cmfb nload core_open
 xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd vss chop_out
 xint intp intn intn n1 vdd vss pbias integrator
 
@@ -46,8 +46,12 @@ set num_threads=1
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
+let tail = v(xcore.tail)
 let sourcep = v(xcore.sourcep)
 let sourcen = v(xcore.sourcen)
+let ntail = v(xcore.ntail)
+let nsourcep = v(xcore.nsourcep)
+let nsourcen = v(xcore.nsourcen)
 .include rail_check.sp
 
 let common_mode = (v(stagep) + v(stagen))/2

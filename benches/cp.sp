@@ -21,8 +21,8 @@ vphi1b phi1_b 0 {vdd}
 vphi2 phi2 0 0
 vphi2b phi2_b 0 {vdd}
 
-xbias vdd 0 pbias vcm vcn vcp bias
-xcore inp inn stagep stagen core1 core1_b core2 core2_b vdd 0 pbias vcn vcp vcm chop_core
+xbias vdd 0 pbias vcm vcn vcp vsw bias
+xcore inp inn stagep stagen core1 core1_b core2 core2_b vdd 0 pbias vcn vcp vcm vsw chop_core
 xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd 0 chop_out
 
 * The top-level wire to chop_out is not drawn yet, so it keeps its estimate
@@ -40,8 +40,12 @@ set num_threads=1
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
+let tail = v(xcore.tail)
 let sourcep = v(xcore.sourcep)
 let sourcen = v(xcore.sourcen)
+let ntail = v(xcore.ntail)
+let nsourcep = v(xcore.nsourcep)
+let nsourcen = v(xcore.nsourcen)
 .include rail_check.sp
 echo "stage_v = $&v(stagep)"
 

@@ -3,31 +3,34 @@ crisp-chop closed-loop gain 100, chopping, two input levels
 .include clocks.sp
 .include network.sp
 .option reltol=1e-5
-.param common=0.3
 
 * Supply and input levels 2 mV apart
 .include common.sp
-vsig sig 0 pwl(0 {common-1m} 500u {common-1m} 500.1u {common+1m})
+vsig sig 0 pwl(0 {input_common-1m} 500u {input_common-1m} 500.1u {input_common+1m})
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-xref ref 0 midref gain=100 common={common}
+xref ref 0 midref gain=100 common={input_common}
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
-.nodeset v(out)={vdd/2-0.1} v(inn)={common-1m}
+.nodeset v(out)={vdd/2-0.1} v(inn)={input_common-1m}
 
 .control
 set num_threads=1
 
 * Keep only what the figures and the checks need
-save v(phi1) v(sig) v(out) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
+save v(phi1) v(sig) v(out) v(xdut.xcore.tail) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(xdut.xcore.ntail) v(xdut.xcore.nsourcep) v(xdut.xcore.nsourcen) v(vdd)
 tran 20n 1.8m
 
 * Refuse a false operating point
-let sourcep = v(xdut.xcore.sourcep)[0]
-let sourcen = v(xdut.xcore.sourcen)[0]
+let tail = v(xdut.xcore.tail)
+let sourcep = v(xdut.xcore.sourcep)
+let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 * Write the waveform for the period averages

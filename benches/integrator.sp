@@ -22,11 +22,11 @@ xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 * Amplifier as in crisp_chop, with a wideband offset source and the integrator loop opened
-xbias vdd vss pbias vcm vcn vcp bias
+xbias vdd vss pbias vcm vcn vcp vsw bias
 voffset inp inp_stage 0
-xinput inp_stage inn n1 vdd vss pbias input_stage
+xinput inp_stage inn n1 vdd vss pbias vsw input_stage
 xoutput n1 out vdd vss pbias output_stage
-xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm chop_core
+xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd vss pbias vcn vcp vcm vsw chop_core
 xchop stagen stagep intp intn phi1 phi1_b phi2 phi2_b vdd vss chop_out
 xint intp minus intn n1 vdd vss pbias integrator
 
@@ -40,8 +40,12 @@ set num_threads=1
 * Check the operating point, then reset before every analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
+let tail = v(xcore.tail)
 let sourcep = v(xcore.sourcep)
 let sourcen = v(xcore.sourcen)
+let ntail = v(xcore.ntail)
+let nsourcep = v(xcore.nsourcep)
+let nsourcen = v(xcore.nsourcen)
 .include rail_check.sp
 
 echo "n1_v = $&v(n1)"

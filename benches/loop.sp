@@ -5,11 +5,11 @@ crisp-chop open loop, choppers frozen in phase {phase}
 
 * Supply and input
 .include common.sp
-vsig sig 0 0.3
+vsig sig 0 {input_common}
 rsource sig inp 10k
 
 * Gain 100 network as the load, with a series test voltage at inn
-xref ref 0 midref gain=100 common=0.3
+xref ref 0 midref gain=100 common={input_common}
 xnetwork out tap ref 0 gain100
 cload out 0 20p
 vinject tap inn dc 0 ac 1
@@ -26,14 +26,20 @@ set num_threads=1
 * Check the operating point, then reset before every analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 * Report the pairs' headroom
-let input_vsd = v(xdut.xinput.tail) - v(xdut.n1)
+let input_vsd = v(xdut.xinput.tail) - v(xdut.xinput.foldr)
+let input_vds = v(xdut.xinput.topr) - v(xdut.xinput.ntail)
 let gm_vsd = v(xdut.xcore.sourcep) - v(xdut.xcore.foldp)
 echo "input_vsd_v = $&input_vsd"
+echo "input_vds_v = $&input_vds"
 echo "gm_vsd_v = $&gm_vsd"
 echo "n1_v = $&v(xdut.n1)"
 echo "integrator_v = $&v(xdut.xint.output)"

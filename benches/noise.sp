@@ -21,6 +21,7 @@ xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 
 * Degeneration resistor copy at the same bias, for its thermal noise
 * It repeats the size of xdegp in gm_stage, because ngspice gives that body no noise of its own.
+* The NMOS pair is off at 0.3 V, so its two degeneration bodies carry no current and add nothing.
 vcopy copy 0 0.05
 xcopy copy 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=24.8
 
@@ -30,8 +31,12 @@ set num_threads=1
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 option numdgt=12

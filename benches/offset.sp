@@ -3,32 +3,47 @@ crisp-chop input offset, gain 100, chopping
 .include clocks.sp
 .include network.sp
 .option reltol=1e-5
-.param common=0.3
 
 * Supply and input
 .include common.sp
-vsig sig 0 {common}
+vsig sig 0 {input_common}
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-xref ref 0 midref gain=100 common={common}
+xref ref 0 midref gain=100 common={input_common}
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
-.nodeset v(out)={vdd/2} v(inn)={common}
+.nodeset v(out)={vdd/2} v(inn)={input_common}
 
 .control
 set num_threads=1
 
 * Keep only what the figures and the checks need
-save v(phi1) v(sig) v(inn) v(out) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
+save v(phi1) v(sig) v(inp) v(inn) v(out) v(xdut.xcore.tail) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(xdut.xcore.ntail) v(xdut.xcore.nsourcep) v(xdut.xcore.nsourcen) v(vdd)
 tran 20n 2m
 
 * Refuse a false operating point
-let sourcep = v(xdut.xcore.sourcep)[0]
-let sourcen = v(xdut.xcore.sourcen)[0]
+let tail = v(xdut.xcore.tail)
+let sourcep = v(xdut.xcore.sourcep)
+let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
+
+* Average the input current over the last 20 whole chop periods
+* Start from an impossible 1 A, because a failed meas keeps the old value.
+let input_current = (v(sig) - v(inp))/10k
+let ibias = 1
+meas tran ibias avg input_current from=1m to=2m
+if abs(ibias) < 1
+  let ibias_pa = ibias*1e12
+  echo "ibias_pa = $&ibias_pa"
+else
+  echo "error: the input bias current measure found nothing"
+end
 
 * Write the waveform for the period averages
 let clock = v(phi1)

@@ -3,31 +3,34 @@ crisp-chop settling, gain 10, 50 mV step, chopping
 .include clocks.sp
 .include network.sp
 .option reltol=1e-5
-.param common=0.3
 
 * Supply and a 50 mV step that moves the output from vdd/2 - 0.25 V to vdd/2 + 0.25 V
 .include common.sp
-vsig sig 0 pwl(0 {common-25m} 400u {common-25m} 400.1u {common+25m})
+vsig sig 0 pwl(0 {input_common-25m} 400u {input_common-25m} 400.1u {input_common+25m})
 rsource sig inp 10k
 
 * Gain 10 around mid-supply
-xref ref 0 midref gain=10 common={common}
+xref ref 0 midref gain=10 common={input_common}
 xnetwork out inn ref 0 gain10
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
-.nodeset v(out)={vdd/2-0.25} v(inn)={common-25m}
+.nodeset v(out)={vdd/2-0.25} v(inn)={input_common-25m}
 
 .control
 set num_threads=1
 
 * Keep only what the figures and the checks need
-save v(phi1) v(sig) v(out) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
+save v(phi1) v(sig) v(out) v(xdut.xcore.tail) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(xdut.xcore.ntail) v(xdut.xcore.nsourcep) v(xdut.xcore.nsourcen) v(vdd)
 tran 20n 2m
 
 * Refuse a false operating point
-let sourcep = v(xdut.xcore.sourcep)[0]
-let sourcen = v(xdut.xcore.sourcen)[0]
+let tail = v(xdut.xcore.tail)
+let sourcep = v(xdut.xcore.sourcep)
+let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 * Write the waveform for the period averages

@@ -2,31 +2,34 @@ crisp-chop supply current, gain 100, chopping
 .include ../spice/crisp_chop.sp
 .include clocks.sp
 .include network.sp
-.param common=0.3
 
 * Supply and input
 .include common.sp
-vsig sig 0 {common}
+vsig sig 0 {input_common}
 rsource sig inp 10k
 
 * Gain 100 around mid-supply
-xref ref 0 midref gain=100 common={common}
+xref ref 0 midref gain=100 common={input_common}
 xnetwork out inn ref 0 gain100
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
-.nodeset v(out)={vdd/2} v(inn)={common}
+.nodeset v(out)={vdd/2} v(inn)={input_common}
 
 .control
 set num_threads=1
 
 * Keep only what the figures and the checks need
-save i(vdd) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(vdd)
+save i(vdd) v(xdut.xcore.tail) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(xdut.xcore.ntail) v(xdut.xcore.nsourcep) v(xdut.xcore.nsourcen) v(vdd)
 tran 20n 300u
 
 * Refuse a false operating point
-let sourcep = v(xdut.xcore.sourcep)[0]
-let sourcen = v(xdut.xcore.sourcen)[0]
+let tail = v(xdut.xcore.tail)
+let sourcep = v(xdut.xcore.sourcep)
+let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 * Average over the last four whole chop periods

@@ -11,6 +11,29 @@ import numpy as np
 CONFIG = "signoff/crisp_chop.toml"
 FIGURE = re.compile(r"^(offset_signed_uv|ripple_mvpp) = (\S+)$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
+DEFAULTS = {"common": "0.3", "below_vdd": "-1", "skew": "0"}
+
+
+def parse_case(text):
+    """Split CORNER or CORNER:name=value,... into the corner and every bench setting."""
+    corner, _, rest = text.partition(":")
+    settings = dict(DEFAULTS)
+    for item in filter(None, rest.split(",")):
+        name, equals, value = item.partition("=")
+        if not equals or name not in DEFAULTS:
+            raise argparse.ArgumentTypeError(f"{text}: expected CORNER or CORNER:name=value with name in {', '.join(DEFAULTS)}")
+        settings[name] = value
+    return corner, settings
+
+
+def label(corner, settings):
+    """Name a case by its corner and input common mode."""
+    if float(settings["below_vdd"]) >= 0:
+        common = "vdd" if float(settings["below_vdd"]) == 0 else f"vdd - {settings['below_vdd']} V"
+    else:
+        common = f"{settings['common']} V"
+    skew = f", skew {settings['skew']}" if settings["skew"] not in ("0", "0.0") else ""
+    return f"{corner}, {common}{skew}"
 
 
 def read_samples(folder):
@@ -38,9 +61,9 @@ def histogram(results, output):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    for corner, samples in results.items():
+    for case, samples in results.items():
         offsets = [value[0] for value in samples.values() if isinstance(value, tuple)]
-        axis.hist(offsets, bins=20, alpha=0.6, label=f"{corner} ({len(offsets)} seeds)")
+        axis.hist(offsets, bins=20, alpha=0.6, label=f"{case} ({len(offsets)} seeds)")
     axis.axvline(-30, color="grey", linestyle="--", linewidth=0.8)
     axis.axvline(30, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input offset (uV)")
@@ -54,7 +77,8 @@ def histogram(results, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the offset bench over many mismatch seeds.")
-    parser.add_argument("--corner", action="append", required=True)
+    parser.add_argument("--case", action="append", required=True, type=parse_case,
+                        help="CORNER or CORNER:name=value,... with common, below_vdd or skew")
     parser.add_argument("--samples", type=int, default=100)
     parser.add_argument("--out", type=Path, default=Path("build/sweep"))
     parser.add_argument("--record", type=Path, default=Path("doc/offset_sweep.md"))
@@ -62,16 +86,20 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="tabulate earlier runs without simulating")
     arguments = parser.parse_args(argv)
 
-    # Run the seeds at each corner
+    # Run the seeds of each case
+    # Every setting is given, because signoff sim otherwise adds the settings of every row on the bench.
     results = {}
-    for corner in arguments.corner:
-        folder = arguments.out / corner
+    for corner, settings in arguments.case:
+        name = label(corner, settings)
+        folder = arguments.out / "_".join([corner] + [f"{key}{value}" for key, value in settings.items()])
         if not arguments.reuse:
-            print(f"sweep: {arguments.samples} seeds at {corner}", flush=True)
-            subprocess.run(["signoff", "sim", CONFIG, "offset", "--corner", corner,
-                            "--samples", str(arguments.samples), "--out", str(folder)],
-                           capture_output=True, text=True)
-        results[corner] = read_samples(folder)
+            print(f"sweep: {arguments.samples} seeds at {name}", flush=True)
+            command = ["signoff", "sim", CONFIG, "offset", "--corner", corner,
+                       "--samples", str(arguments.samples), "--out", str(folder)]
+            for key, value in settings.items():
+                command += ["--at", f"{key}={value}"]
+            subprocess.run(command, capture_output=True, text=True)
+        results[name] = read_samples(folder)
 
     # Tabulate mean, sigma and worst
     lines = [
@@ -82,23 +110,25 @@ def main(argv=None):
         "its layout and every other block simulated from its schematic.",
         "Do not edit by hand.",
         "",
-        "| corner | seeds | no figure | offset mean (uV) | offset sigma (uV) | worst offset (uV) | ripple mean (mV) | ripple sigma (mV) | worst ripple (mV) |",
+        "A case names its corner and the input common mode.",
+        "",
+        "| case | seeds | no figure | offset mean (uV) | offset sigma (uV) | worst offset (uV) | ripple mean (mV) | ripple sigma (mV) | worst ripple (mV) |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     failures = []
-    for corner, samples in results.items():
+    for case, samples in results.items():
         good = {number: value for number, value in samples.items() if isinstance(value, tuple)}
         failed = {number: value for number, value in samples.items() if not isinstance(value, tuple)}
-        failures += [f"{corner} seed {number}: {reason}" for number, reason in sorted(failed.items())]
+        failures += [f"{case} seed {number}: {reason}" for number, reason in sorted(failed.items())]
         if not good:
-            lines.append(f"| {corner} | {len(samples)} | {len(failed)} | | | | | | |")
+            lines.append(f"| {case} | {len(samples)} | {len(failed)} | | | | | | |")
             continue
         offsets = np.array([value[0] for value in good.values()])
         ripples = np.array([value[1] for value in good.values()])
         worst = max(good, key=lambda number: abs(good[number][0]))
         worst_ripple = max(good, key=lambda number: good[number][1])
         lines.append(
-            f"| {corner} | {len(samples)} | {len(failed)} | {offsets.mean():.2f} | {offsets.std(ddof=1):.2f} "
+            f"| {case} | {len(samples)} | {len(failed)} | {offsets.mean():.2f} | {offsets.std(ddof=1):.2f} "
             f"| {good[worst][0]:.2f} (seed {worst}) | {ripples.mean():.2f} | {ripples.std(ddof=1):.2f} "
             f"| {good[worst_ripple][1]:.2f} (seed {worst_ripple}) |"
         )
@@ -109,7 +139,8 @@ def main(argv=None):
         lines += [f"- {failure}" for failure in failures]
     else:
         lines.append("Every seed gave a figure. None landed on a false operating point, because each run checks")
-        lines.append("the gm stage's source nodes against the rails and prints an error instead of a figure.")
+        lines.append("the gm stage's tails and source nodes against the rails over the whole run and prints an")
+        lines.append("error instead of a figure.")
     lines.append("")
     arguments.record.write_text("\n".join(lines))
     histogram(results, arguments.plot)

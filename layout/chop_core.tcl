@@ -160,6 +160,14 @@ proc tie {name {x {}}} {
     rect m1 $left $inner $right [expr {[pad $name] + $sign * 0.115}]
 }
 
+# Short a diode's gate strip to one of its columns
+proc diode {name k} {
+    set x [column $name $k]
+    set sign [sign $name]
+    rect m1 [expr {$x - 0.115}] [expr {[pad $name] - $sign * 0.1}] \
+        [expr {$x + 0.115}] [expr {[field $name y] + $sign * ([field $name w] / 2.0 - 0.3)}]
+}
+
 # Join the gate strips of the outer groups of a row across the gaps between groups
 proc bridge {left right y} {
     set half [expr {([field $left l] - 0.04) / 2.0}]
@@ -179,12 +187,12 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # Place an A B B A cascode group with dummies, strap it and bridge its A gates
-proc cascode_group {prefix model y side source_a drain_a source_b drain_b rail} {
-    mos ${prefix}_a_left $model 2 2 2 -7.56 $y $side
-    mos ${prefix}_b $model 2 2 4 0 $y $side
-    mos ${prefix}_a_right $model 2 2 2 7.56 $y $side
-    mos ${prefix}_dummy_left $model 2 2 1 -11.685 $y $side
-    mos ${prefix}_dummy_right $model 2 2 1 11.685 $y $side
+proc cascode_group {prefix model w y side source_a drain_a source_b drain_b rail} {
+    mos ${prefix}_a_left $model $w 2 2 -7.56 $y $side
+    mos ${prefix}_b $model $w 2 4 0 $y $side
+    mos ${prefix}_a_right $model $w 2 2 7.56 $y $side
+    mos ${prefix}_dummy_left $model $w 2 1 -11.685 $y $side
+    mos ${prefix}_dummy_right $model $w 2 1 11.685 $y $side
     foreach name [list ${prefix}_a_left ${prefix}_a_right] {
         strap $name 0 $source_a
         strap $name 1 $drain_a
@@ -204,24 +212,82 @@ proc cascode_group {prefix model y side source_a drain_a source_b drain_b rail} 
     return $gate_y
 }
 
+# Place a pair in two rows, A B B A below and B A A B above, with a dummy at each end.
+# A is the first device; the inner group has nf fingers and each outer group half as many.
+proc quad {prefix model w l nf low high} {
+    set pitch [expr {$l + 0.29}]
+    set half [expr {$nf / 2}]
+    set outer [expr {($nf + $half) * $pitch / 2.0 + 0.69}]
+    set dummy [expr {$outer + ($half + 1) * $pitch / 2.0 + 0.69}]
+    foreach {row y side out in} [list low $low top a b high $high bottom b a] {
+        mos ${prefix}_${row}_dummy_left $model $w $l 1 -$dummy $y $side
+        mos ${prefix}_${row}_${out}_left $model $w $l $half -$outer $y $side
+        mos ${prefix}_${row}_$in $model $w $l $nf 0 $y $side
+        mos ${prefix}_${row}_${out}_right $model $w $l $half $outer $y $side
+        mos ${prefix}_${row}_dummy_right $model $w $l 1 $dummy $y $side
+    }
+}
+
+# Strap one row of a pair, sources on the outer column of each group
+proc pair_row {prefix row a_source a_drain b_source b_drain} {
+    foreach part {a_left a a_right b_left b b_right} {
+        set name ${prefix}_${row}_$part
+        if {![dict exists $::groups $name]} continue
+        set nf [field $name nf]
+        set shift [expr {[string match *_right $part] ? $nf : 0}]
+        if {[string index $part 0] eq "a"} {
+            set nets [list $a_source $a_drain]
+        } else {
+            set nets [list $b_source $b_drain]
+        }
+        for {set k 0} {$k <= $nf} {incr k} {
+            strap $name $k [lindex $nets [expr {($k - $shift) % 2}]]
+        }
+    }
+}
+
+# Join a pair's outer gates along second metal between the rows; returns the via heights
+# of the inner groups, below and above
+proc pair_gates {prefix a_track b_track} {
+    foreach {row group track} [list low a $a_track high b $b_track] {
+        set last [expr {[field ${prefix}_${row}_${group}_left nf] - 1}]
+        foreach half {left right} {
+            set name ${prefix}_${row}_${group}_$half
+            set y [gates $name 0 $last]
+            via via1 [field $name x] $y
+            vline m2 [field $name x] $y $track 0.26
+        }
+        track $track [field ${prefix}_${row}_${group}_left x] [field ${prefix}_${row}_${group}_right x]
+    }
+    set last [expr {[field ${prefix}_low_b nf] - 1}]
+    return [list [gates ${prefix}_low_b 0 $last] [gates ${prefix}_high_a 0 $last]]
+}
+
 # Kit devices
 set nmos sky130_fd_pr__nfet_01v8
-set pmos sky130_fd_pr__pfet_01v8
+set nmos_lvt sky130_fd_pr__nfet_01v8_lvt
 set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
 
 # Floorplan, mirrored about x = 0
-set edge 51.0
-set trunk 53.0
-set top 95.6
+set edge 60.8
+set trunk 62.8
+set top 117.2
 set pb 3.5
 set pc 12.0
 set nc 19.8
 set sink 27.4
-set pair_low 42.5
-set pair_high 65.9
-set res 81.2
-set tgp 89.3
-set tgn 93.4
+set tracking 35.8
+set mirror_row 44.3
+set npair_low 49.3
+set npair_high 57.7
+set pair_low 70.9
+set pair_tap 79.7
+set pair_high 88.5
+set res_tap 96.6
+set res 100.9
+set tail 105.8
+set tgp 110.0
+set tgn 114.7
 
 # Track heights between the PMOS load rows
 set t_vdd 4.7
@@ -242,25 +308,46 @@ set m_outp 23.1
 set m_foldp 23.9
 set m_foldn 24.7
 
-# Track heights over the two pair rows and between them
-set l_foldp 33.5
-set l_foldn 34.5
-set l_sourcen 50.5
-set l_sourcep 51.5
-set g_gatep 53.7
-set pair_tap 54.2
-set g_gaten 54.7
-set h_foldp 56.9
-set h_foldn 57.9
-set h_sourcen 73.9
-set h_sourcep 74.9
-set res_tap 76.9
+# Track heights under the tracking sources
+set s_vdd 32.2
+set s_topp 33.0
+set s_topn 33.8
+set s_ptrack 34.6
 
-# Track heights over the tail and the chopper
+# Track heights under the mirror and over the NMOS pair rows
+set n_vss 40.3
+set n_ptrack 41.1
+set n_ntail 41.9
+set n_steer 42.7
+set nl_sourcep 47.7
+set nl_sourcen 48.5
+set nl_topp 49.3
+set nl_topn 50.1
+set nl_vss 50.9
+set ng_gatep 53.0
+set ng_gaten 53.8
+set nh_vss 56.1
+set nh_topn 56.9
+set nh_topp 57.7
+set nh_sourcen 58.5
+set nh_sourcep 59.3
+
+# Track heights over the two PMOS pair rows and between them
+set l_foldp 64.8
+set l_foldn 65.8
+set l_sourcen 75.9
+set l_sourcep 76.9
+set g_gatep 79.2
+set g_gaten 80.2
+set h_foldp 82.4
+set h_foldn 83.4
+set h_sourcen 93.6
+set h_sourcep 94.6
+
+# Track heights over the degeneration and the tail
 set r_vdd [expr {$res + 2.835}]
-set r_tail 85.1
-set c_gaten 87.2
-set c_gatep 88.0
+set r_tail 105.3
+set c_stack 108.5
 
 # Riser positions
 set x_outn -6.0
@@ -268,25 +355,38 @@ set x_outp 6.0
 set x_vcn -3.0
 set x_vcp 3.0
 set x_vcm 0.0
-set x_pbias -36.0
+set x_pbias -57.0
+set x_vsw 57.0
 set x_cmfb -14.2
-set x_foldn 8.29
-set x_foldp 25.56
-set x_gatep -2.0
-set x_gaten 2.0
+set x_foldn 11.59
+set x_foldp 35.46
+set x_topp -19.0
+set x_topn 19.0
+set x_ptrack -26.0
+set x_switch 38.0
+set x_rtail -13.4
+set nres_x -35.0
+set nres_y [expr {($npair_low + $npair_high) / 2.0}]
 set x_rsourcep 12.9
 set x_rsourcen 13.9
-set x_dtail 28.5
-set x_dsourcep 31.0
-set x_dsourcen 33.5
+set x_nrsourcep -21.0
+set x_nrsourcen -22.0
+set x_nrtail -48.4
+set x_dntail 21.0
+set x_dnsourcep 23.5
+set x_dnsourcen 26.0
+set x_dsourcep 28.5
+set x_dsourcen 31.0
 
 # Draw the wells and tap rings
 ring n -$edge 1.0 $edge 16.0
 ring p -$edge 17.5 $edge 29.9
-ring n -$edge 31.4 $edge $pair_tap
+ring n -$edge 31.4 $edge 37.9
+ring p -$edge 39.4 $edge 61.2
+ring n -$edge 62.7 $edge $pair_tap
 ring n -$edge $pair_tap $edge $res_tap
-ring n -$edge $res_tap $edge 90.6
-ring p -$edge 92.1 $edge 94.7
+ring n -$edge $res_tap $edge 111.6
+ring p -$edge 113.1 $edge 116.3
 
 # Input chopper
 
@@ -294,8 +394,8 @@ puts "chop_core: input chopper"
 
 # Place the switches, the inp cross left of the axis and its mirror right
 foreach {name x side} {tg1p -3.1 top tg2p -1.5 bottom tg2n 1.5 bottom tg1n 3.1 top} {
-    mos n$name $nmos 0.42 0.15 1 $x $tgn $side
-    mos p$name $pmos 0.42 0.15 1 $x $tgp $side
+    mos n$name $nmos_lvt 1 0.15 1 $x $tgn $side
+    mos p$name $pmos_lvt 1 0.35 1 $x $tgp $side
 }
 
 # Bring each switch column out sideways to a vertical wire, 0.5 um clear of the gate
@@ -316,17 +416,18 @@ foreach row {n p} {
     }
 }
 
-# Cross the switch outputs under the rows and bring the inputs up to the top edge
-foreach {x y} [list $wire_gatep_left $c_gatep $wire_gatep_right $c_gatep \
-        $wire_gaten_left $c_gaten $wire_gaten_right $c_gaten] {
-    vline m1 $x [expr {$y - 0.13}] [expr {$tgn + 0.115}] 0.23
-    via via1 $x $y
+# Take the four outputs down to third metal under the rows and the inputs up to the top edge.
+# gatep and gaten cross at the pairs, not here: a crossing track beside the clock lines sits
+# nearer one clock than the other and couples the two gates unequally.
+set risers_gatep [list $wire_gatep_left $wire_gatep_right]
+set risers_gaten [list $wire_gaten_left $wire_gaten_right]
+foreach x [concat $risers_gatep $risers_gaten] {
+    vline m1 $x [expr {$c_stack - 0.13}] [expr {$tgn + 0.115}] 0.23
+    stack $x $c_stack
 }
 foreach x [list $wire_inp $wire_inn] {
     vline m1 $x [expr {$tgp - 0.115}] $top 0.23
 }
-track $c_gatep $wire_gatep_left $wire_gatep_right
-track $c_gaten $wire_gaten_left $wire_gaten_right
 
 # Run the four clocks as full-width lines, each symmetric about the axis
 set clock_end [expr {$edge - 1.5}]
@@ -338,91 +439,79 @@ foreach {y names} [list [pad ntg1p] {ntg1p ntg1n} [pad ntg2p] {ntg2p ntg2n} \
     }
 }
 
-# Input pair in two rows, A B B A below and B A A B above, gate contacts facing the tap
-# line between them.
-# Each row has a tap line on both sides because a finger more than 30 um long would leave its
-# middle over 15 um from any well tap (LU.3).
+# PMOS input pair in two rows, gate contacts facing the tap line between them
 
-puts "chop_core: input pair, tail and degeneration"
+puts "chop_core: input pairs, tail and degeneration"
 
-foreach {row y side outer inner} [list low $pair_low top a b high $pair_high bottom b a] {
-    mos pair_${row}_dummy_left $pmos_lvt 20 8 1 -38.685 $y $side
-    mos pair_${row}_${outer}_left $pmos_lvt 20 8 2 -25.56 $y $side
-    mos pair_${row}_${inner} $pmos_lvt 20 8 4 0 $y $side
-    mos pair_${row}_${outer}_right $pmos_lvt 20 8 2 25.56 $y $side
-    mos pair_${row}_dummy_right $pmos_lvt 20 8 1 38.685 $y $side
+quad pair $pmos_lvt 14.125 11.3 4 $pair_low $pair_high
+foreach row {low high} {
     tie pair_${row}_dummy_left [expr {-$edge + 0.115}]
     tie pair_${row}_dummy_right [expr {$edge - 0.115}]
 }
 
 # Strap sources and drains, A being xpairp and B xpairn
-foreach {name source drain} [list pair_low_a $l_sourcep $l_foldp pair_high_b $h_sourcen $h_foldn] {
-    foreach half {left right} {
-        foreach k {0 2} {strap ${name}_$half $k $source}
-        strap ${name}_$half 1 $drain
-    }
-}
-foreach {name source drain} [list pair_low_b $l_sourcen $l_foldn pair_high_a $h_sourcep $h_foldp] {
-    foreach k {0 2 4} {strap $name $k $source}
-    foreach k {1 3} {strap $name $k $drain}
-}
-track $l_sourcep -33.85 33.85
-track $l_sourcen -16.58 $x_dsourcen
+pair_row pair low $l_sourcep $l_foldp $l_sourcen $l_foldn
+pair_row pair high $h_sourcep $h_foldp $h_sourcen $h_foldn
+track $l_sourcep [column pair_low_a_left 0] [column pair_low_a_right 2]
+track $l_sourcen [column pair_low_b 0] $x_dsourcen
 track $l_foldp -$x_foldp $x_foldp
 track $l_foldn -$x_foldn $x_foldn
-track $h_sourcen -33.85 33.85
-track $h_sourcep -16.58 16.58
+track $h_sourcen [column pair_high_b_left 0] [column pair_high_b_right 2]
+track $h_sourcep [column pair_high_a 0] [column pair_high_a 4]
 track $h_foldp -$x_foldp $x_foldp
 track $h_foldn -$x_foldp $x_foldp
 
-# Join the outer groups' gates along second metal between the rows
-foreach {name track} [list pair_low_a $g_gatep pair_high_b $g_gaten] {
-    set y [gates ${name}_left 0 1]
-    gates ${name}_right 0 1
+# Join the gates
+lassign [pair_gates pair $g_gatep $g_gaten] pair_gaten_y pair_gatep_y
+
+# NMOS input pair in two rows, its dummies on ground
+
+quad npair $nmos_lvt 5 4 2 $npair_low $npair_high
+foreach {row rail} [list low $nl_vss high $nh_vss] {
     foreach half {left right} {
-        set x [field ${name}_$half x]
-        via via1 $x $y
-        vline m2 $x $y $track 0.26
+        tie npair_${row}_dummy_$half
+        foreach k {0 1} {strap npair_${row}_dummy_$half $k $rail}
     }
-    track $track [field ${name}_left x] [field ${name}_right x]
 }
 
-# Join the inner groups' gates on third metal and run both gates up to the chopper
-set y [gates pair_low_b 0 3]
-stack $x_gaten $y
-riser $x_gaten $y $c_gaten
-via via2 $x_gaten $g_gaten
-via via2 $x_gaten $c_gaten
-set y [gates pair_high_a 0 3]
-stack $x_gatep $y
-riser $x_gatep $g_gatep $c_gatep
-via via2 $x_gatep $g_gatep
-via via2 $x_gatep $c_gatep
-
-# Tail and degeneration
-
-# Place the tail as two halves either side of the resistors, drains on the outer columns
-mos tail_left $pmos_lvt 3 4 2 -22.0 $res bottom
-mos tail_right $pmos_lvt 3 4 2 22.0 $res bottom
-foreach name {tail_left tail_right} {
-    strap $name 0 $r_tail
-    strap $name 1 $r_vdd
-    strap $name 2 $r_tail
-    set r_pbias [gates $name 0 1]
-    via via1 [field $name x] $r_pbias
+# Strap sources and drains, A being xnpairp and B xnpairn
+pair_row npair low $nl_sourcep $nl_topp $nl_sourcen $nl_topn
+pair_row npair high $nh_sourcep $nh_topp $nh_sourcen $nh_topn
+track $nl_sourcep $x_nrsourcep $x_dnsourcep
+track $nl_sourcen $x_nrsourcen $x_dnsourcen
+track $nl_topp $x_topp [column npair_low_a_right 0]
+track $nl_topn [column npair_low_b 1] $x_topn
+track $nh_sourcen $x_nrsourcen [column npair_high_b_right 1]
+track $nh_sourcep $x_nrsourcep [column npair_high_a 2]
+track $nh_topp $x_topp [column npair_high_a 1]
+track $nh_topn [column npair_high_b_left 1] $x_topn
+foreach y [list $nl_vss $nh_vss] {
+    track $y [column npair_low_dummy_left 0] $trunk
+    via via1 $edge $y
+    via via2 $trunk $y
 }
-track $r_vdd -$trunk [field tail_right x]
-track $r_tail [column tail_left 0] $x_dtail
-track $r_pbias $x_pbias [field tail_right x]
+
+# Join the gates
+lassign [pair_gates npair $ng_gatep $ng_gaten] npair_gaten_y npair_gatep_y
+
+# Gate risers from the chopper down through both pairs
+foreach x $risers_gatep {
+    riser $x $ng_gatep $c_stack
+    foreach y [list $ng_gatep $g_gatep] {via via2 $x $y}
+    foreach y [list $npair_gatep_y $pair_gatep_y] {stack $x $y}
+}
+foreach x $risers_gaten {
+    riser $x $npair_gaten_y $c_stack
+    foreach y [list $ng_gaten $g_gaten] {via via2 $x $y}
+    foreach y [list $npair_gaten_y $pair_gaten_y] {stack $x $y}
+}
+
+# PMOS degeneration, tail and current switch
 
 # Lay the resistors along the row, side by side with a dummy above and below.
 # Turned a quarter, the generator's strips sit 1.89 um apart across the row and end in contacts
 # from 12.345 to 14.45 um off the body's centre.
 place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 24.8 nx 4 guard 0] degeneration 0 $res 90
-
-# Join the left ends to the tail's inner drain
-rect m1 -14.45 [expr {$res - 1.6}] -12.345 [expr {$res + 1.6}]
-rect m1 [column tail_left 2] [expr {$res - 0.2}] -14.45 [expr {$res + 0.2}]
 
 # Short each dummy end to end, join the two round the right end and tie them to vdd
 foreach sign {-1 1} {
@@ -442,9 +531,137 @@ foreach {x y upper lower} [list $x_rsourcep [expr {$res + 0.945}] $h_sourcep $l_
     via via2 $x $lower
 }
 
-# Fold sinks, A B B A sharing their grounded sources
+# Place the tail as two halves above the resistors, and the switch right of them.
+# Keep pbias and vsw more than 8 um from the PMOS pair, here and where they rise beside it:
+# within 8 um Magic couples them to the pair's gates, and the nearest row holds more of one
+# gate than of the other.
+mos tail_left $pmos_lvt 3 4 2 -22.0 $tail top
+mos tail_right $pmos_lvt 3 4 2 22.0 $tail top
+mos switch $pmos_lvt 2.7 4 2 $x_switch $tail top
+foreach name {tail_left tail_right} {
+    strap $name 0 $r_tail
+    strap $name 1 $r_vdd
+    strap $name 2 $r_tail
+    set r_pbias [gates $name 0 1]
+    via via1 [field $name x] $r_pbias
+}
+strap switch 0 $r_tail
+strap switch 2 $r_tail
+set x_dtail [column switch 2]
+track $r_vdd -$trunk [field tail_right x]
+track $r_pbias $x_pbias [field tail_right x]
+track $r_tail [column tail_left 0] $x_dtail
+
+# Join the resistors' left ends to the tail
+rect m1 -14.45 [expr {$res - 1.6}] -12.345 [expr {$res + 1.6}]
+stack $x_rtail $res
+riser $x_rtail $res $r_tail
+via via2 $x_rtail $r_tail
+
+# Bring vsw in from its riser outside the pair
+set y [gates switch 0 1]
+via via1 [gate switch 1] $y
+hline m2 $y [expr {[gate switch 1] - 0.2}] [expr {$x_vsw + 0.2}] 0.4
+via via2 $x_vsw $y
+riser $x_vsw 0.2 $y
+
+# Take the switched current down to the mirror
+set y [expr {$tail + 0.7}]
+stack $x_switch $y
+riser $x_switch $y $n_steer
+via via2 $x_switch $n_steer
+
+# Tracking sources
+
+puts "chop_core: tracking sources"
+
+# Place the tracking diode on the axis, xtrackp left and xtrackm right of it, all in W = 1 fingers
+mos track_dummy_left $pmos_lvt 1 4 1 -20.69 $tracking top
+mos trackp $pmos_lvt 1 4 3 -11.415 $tracking top
+mos trackd $pmos_lvt 1 4 1 0 $tracking top
+mos trackm $pmos_lvt 1 4 3 11.415 $tracking top
+mos track_dummy_right $pmos_lvt 1 4 1 20.69 $tracking top
+foreach name {trackp trackm} net [list $s_topp $s_topn] {
+    foreach k {0 2} {strap $name $k $s_vdd}
+    foreach k {1 3} {strap $name $k $net}
+}
+strap trackd 0 $s_vdd
+strap trackd 1 $s_ptrack
+foreach name {track_dummy_left track_dummy_right} {
+    tie $name
+    strap $name 0 $s_vdd
+    strap $name 1 $s_vdd
+}
+gates trackp 0 2
+gates trackd 0 0
+set y [gates trackm 0 2]
+bridge trackp trackm $y
+diode trackd 1
+track $s_vdd -$trunk [column track_dummy_right 1]
+track $s_topp $x_topp [column trackp 3]
+track $s_topn [column trackm 1] $x_topn
+track $s_ptrack $x_ptrack [column trackd 1]
+via via2 -$trunk $s_vdd
+
+# NMOS mirror, tail degeneration and the NMOS rows
 
 puts "chop_core: NMOS rows"
+
+# Place the mirror as one row of W = 2 fingers, steer and ntail interleaved about the tracking
+# branch on the axis
+mos mirror $nmos 2 4 18 0 $mirror_row top
+mos mirror_dummy_left $nmos 2 4 1 -41.445 $mirror_row top
+mos mirror_dummy_right $nmos 2 4 1 41.445 $mirror_row top
+set drains [list $n_ntail $n_steer $n_ntail $n_steer $n_ptrack $n_steer $n_ntail $n_steer $n_ntail]
+for {set k 0} {$k <= 18} {incr k} {
+    if {$k % 2 == 0} {
+        strap mirror $k $n_vss
+    } else {
+        strap mirror $k [lindex $drains [expr {$k / 2}]]
+    }
+}
+foreach name {mirror_dummy_left mirror_dummy_right} {
+    tie $name
+    strap $name 0 $n_vss
+    strap $name 1 $n_vss
+}
+
+# Short the mirror's gates to a steer column
+set y [gates mirror 0 17]
+set x [column mirror 11]
+via via1 $x $y
+vline m2 $x $y $n_steer 0.26
+track $n_vss [column mirror_dummy_left 0] $trunk
+track $n_ptrack $x_ptrack 0.0
+track $n_ntail $x_nrtail [column mirror 17]
+track $n_steer [column mirror 3] $x_switch
+via via1 $edge $n_vss
+via via2 $trunk $n_vss
+
+# Lay the NMOS pair's resistors left of it, as the PMOS pair's
+place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 24.8 nx 4 guard 0] ndegeneration $nres_x $nres_y 90
+
+# Join the left ends and take them down to the NMOS tail
+rect m1 [expr {$nres_x - 14.45}] [expr {$nres_y - 1.6}] [expr {$nres_x - 12.345}] [expr {$nres_y + 1.6}]
+stack $x_nrtail $nres_y
+riser $x_nrtail $nres_y $n_ntail
+via via2 $x_nrtail $n_ntail
+
+# Short each dummy end to end and tie it to the ring
+foreach sign {-1 1} {
+    rect m1 -$edge [expr {$nres_y + $sign * 2.18}] [expr {$nres_x + 14.45}] [expr {$nres_y + $sign * 3.49}]
+}
+
+# Take the right ends to the sources of both pair rows
+foreach {x y upper lower} [list $x_nrsourcep [expr {$nres_y + 0.945}] $nh_sourcep $nl_sourcep \
+        $x_nrsourcen [expr {$nres_y - 0.945}] $nh_sourcen $nl_sourcen] {
+    stack $x $y
+    riser $x $lower $upper
+    via via2 $x $upper
+    via via2 $x $lower
+}
+
+# Fold sinks, A B B A sharing their grounded sources
 
 mos sink $nmos 2.25 20 4 0 $sink top
 mos sink_dummy_left $nmos 2.25 1 1 -41.915 $sink top
@@ -464,7 +681,7 @@ stack $x_cmfb $y_cmfb
 
 # NMOS cascodes, A B B A with dummies, and the common-mode diode
 
-set y [cascode_group ncasc $nmos $nc bottom $m_foldp $m_outn $m_foldn $m_outp $m_vss]
+set y [cascode_group ncasc $nmos 1 $nc bottom $m_foldp $m_outn $m_foldn $m_outp $m_vss]
 stack $x_vcn $y
 riser $x_vcn $y 0.2
 
@@ -477,20 +694,17 @@ rect m1 $x_cmfb [expr {$y - 0.3}] [expr {$x + 0.115}] [expr {[field cmdiode y] -
 stack $x_cmfb $y
 
 # Place the clamp diodes and tie their anode rings, drawn 0.65 um out, to ground
-foreach x [list $x_dtail $x_dsourcep $x_dsourcen] {
+foreach {x y} [list $x_dntail $n_ntail $x_dnsourcep $nl_sourcep $x_dnsourcen $nl_sourcen \
+        $x_dsourcep $l_sourcep $x_dsourcen $l_sourcen $x_dtail $r_tail] {
     place [generate sky130_fd_pr__diode_pw2nd_05v5 w 0.45 l 0.45] clamp_$x $x $nc
     box values [um [expr {$x - 0.4}]] [um [expr {$nc + 0.565}]] [um [expr {$x + 0.4}]] [um [expr {$nc + 0.735}]]
     sky130::mcon_draw
     vline m1 [expr {$x + 0.3}] [expr {$nc + 0.6}] [expr {$m_vss + 0.13}] 0.23
     via via1 [expr {$x + 0.3}] $m_vss
     stack $x $nc
+    riser $x $nc $y
+    via via2 $x $y
 }
-riser $x_dtail $nc $r_tail
-via via2 $x_dtail $r_tail
-riser $x_dsourcep $nc $l_sourcep
-via via2 $x_dsourcep $l_sourcep
-riser $x_dsourcen $nc $l_sourcen
-via via2 $x_dsourcen $l_sourcen
 
 # Channel tracks between the NMOS rows
 track $m_vss -42.56 $trunk
@@ -512,7 +726,7 @@ foreach {x bottom low high} [list -$x_foldp $m_foldp $l_foldp $h_foldp $x_foldp 
 
 puts "chop_core: PMOS rows"
 
-set y [cascode_group pcasc $pmos_lvt $pc top $t_topp $t_outn $t_topn $t_outp $t_vdd]
+set y [cascode_group pcasc $pmos_lvt 2 $pc top $t_topp $t_outn $t_topn $t_outp $t_vdd]
 stack $x_vcp $y
 riser $x_vcp $y 0.2
 
@@ -584,7 +798,7 @@ track $t_vdd -$trunk [column load_dummy_right 1]
 track $t_cmtail -24.0 -16.0
 track $t_cmtail 16.0 24.0
 track $t_topp -32.58 32.58
-track $t_topn -4.58 4.58
+track $t_topn -4.58 $x_topn
 track $t_vss -17.29 $trunk
 track $t_cmfb -14.71 14.71
 track $t_outp -16.645 $x_outp
@@ -593,6 +807,18 @@ track $t_outn -7.56 16.645
 # Common-mode feedback line from the sinks' gates down to the sense pairs
 riser $x_cmfb $t_cmfb $y_cmfb
 via via2 $x_cmfb $t_cmfb
+
+# Top nodes from the loads up to both pairs' tracks and the tracking sources
+foreach {x tracks} [list $x_topp [list $t_topp $s_topp $nl_topp $nh_topp] \
+        $x_topn [list $t_topn $s_topn $nl_topn $nh_topn]] {
+    riser $x [lindex $tracks 0] [lindex $tracks end]
+    foreach y $tracks {via via2 $x $y}
+}
+
+# Tracking diode line from the tracking sources up to the mirror
+riser $x_ptrack $s_ptrack $n_ptrack
+via via2 $x_ptrack $n_ptrack
+via via2 $x_ptrack $s_ptrack
 
 # Outputs leave at the bottom edge, mirrored about the axis
 riser $x_outn 0.2 $m_outn
@@ -606,7 +832,7 @@ via via2 $x_outp $t_outp
 vline m3 -$trunk 0 $top 1.0
 vline m3 $trunk 0 $top 1.0
 # Tie the ring sides to the trunks at heights clear of other second-metal wires
-foreach y {3.0 12.0 32.5 40.0 48.0 62.0 70.0} {
+foreach y {3.0 12.0 36.0 67.3 73.3 85.3 91.3} {
     via via1 -$edge $y
     hline m2 $y -$trunk -$edge 0.36
     via via2 -$trunk $y
@@ -639,6 +865,7 @@ port_label pbias m3 [expr {$x_pbias - 0.2}] 0 [expr {$x_pbias + 0.2}] 0.5
 port_label vcn m3 [expr {$x_vcn - 0.2}] 0 [expr {$x_vcn + 0.2}] 0.5
 port_label vcp m3 [expr {$x_vcp - 0.2}] 0 [expr {$x_vcp + 0.2}] 0.5
 port_label vcm m3 [expr {$x_vcm - 0.2}] 0 [expr {$x_vcm + 0.2}] 0.5
+port_label vsw m3 [expr {$x_vsw - 0.2}] 0 [expr {$x_vsw + 0.2}] 0.5
 
 gds write [file join $out chop_core.gds]
 save [file join $out chop_core.mag]

@@ -17,7 +17,7 @@ xcint output sum sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ Cint 40 pF, sets fz wi
 xcmatch plus vss sky130_fd_pr__cap_mim_m3_1 w=141 l=141 $ matches Cint, so common-mode current leaves the output still
 
 * zero-setting resistor
-xrz output n1 vss sky130_fd_pr__res_high_po w=0.35 l=1950 $ Rz 1.9 Mohm, fz = gm3 / (2 pi gm1 Rz Cint) near 1.1 kHz
+xrz output n1 vss sky130_fd_pr__res_high_po w=0.35 l=1660 $ Rz 1.6 Mohm, fz = gm3 / (2 pi gm1 Rz Cint) near 1 kHz with the 3.5 uA input tail
 
 * Seed the operating point
 .nodeset v(tail)=1.0 v(mirror)=0.69 v(output)=0.51 v(plus)=0.36 v(minus)=0.36

@@ -6,3 +6,4 @@ cwire_stagen stagen vss 15f
 cwire_intp intp vss 30f
 cwire_intn intn vss 30f
 cwire_pbias pbias vss 200f
+cwire_vsw vsw vss 100f

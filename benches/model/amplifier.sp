@@ -35,8 +35,12 @@ set num_threads=1
 
 * Check the operating point
 op
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 
 * Report the levels that the held decks start from

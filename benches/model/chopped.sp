@@ -6,8 +6,12 @@ set num_threads=1
 
 * Check the held operating point
 op
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let held_current = vecmax(abs(i(vhold_n1))) + vecmax(abs(i(vhold_integrator))) + vecmax(abs(i(vhold_intp))) + vecmax(abs(i(vhold_intn)))
 print held_current
@@ -61,28 +65,38 @@ print c_int_in
 print cmatch
 
 * Find the gm stage's limits and offset with both its outputs at one level
-* Each sweep starts from the held operating point, because a solve from scratch at a far
-* input point can fail over to the transient fallback, which leaves a wrong solution.
+* Slow ramps stand in for DC sweeps, whose far points at slow_cold fell over to the transient
+* fallback. Each ramp starts from the held operating point and holds its end.
 reset
 let level = ({$held}.v(xdut.intp) + {$held}.v(xdut.intn))/2
 alter vhold_intp dc = $&level
 alter vhold_intn dc = $&level
-dc vdiff 0 0.1 20m
+alter @vdiff[pwl] = [ 0 0 1m 0.1 1.2m 0.1 ]
+tran 10u 1.2m
 set rising = $curplot
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 reset
 let level = ({$held}.v(xdut.intp) + {$held}.v(xdut.intn))/2
 alter vhold_intp dc = $&level
 alter vhold_intn dc = $&level
-dc vdiff 0 -0.1 -20m
+alter @vdiff[pwl] = [ 0 0 1m -0.1 1.2m -0.1 ]
+tran 10u 1.2m
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let rising_current = ({$rising}.vhold_intn#branch - {$rising}.vhold_intp#branch)/2
 let falling_current = (vhold_intn#branch - vhold_intp#branch)/2
-let i3_max = (rising_current[5] - falling_current[5])/2
+let i3_max = (rising_current[length(rising_current) - 1] - falling_current[length(falling_current) - 1])/2
 let vos3 = rising_current[0]/{$input}.gm3 - ({$rising}.v(inp)[0] - {$rising}.v(inn)[0])
 print i3_max
 print vos3

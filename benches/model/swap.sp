@@ -9,8 +9,8 @@ crisp-chop model, capacitance that chop_out swaps on each gm stage output
 * Converge the operating point as tightly as the held decks do
 .option reltol=1e-4
 
-xbias vdd 0 pbias vcm vcn vcp bias
-xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd 0 pbias vcn vcp vcm chop_core
+xbias vdd 0 pbias vcm vcn vcp vsw bias
+xcore inp inn stagep stagen phi1 phi1_b phi2 phi2_b vdd 0 pbias vcn vcp vcm vsw chop_core
 xchop stagen stagep int int 0 vdd 0 vdd vdd 0 chop_out
 
 * Inputs at the amplifier's closed-loop levels
@@ -32,8 +32,12 @@ set num_threads=1
 
 * Check the operating point
 op
+let tail = v(xcore.tail)
 let sourcep = v(xcore.sourcep)
 let sourcen = v(xcore.sourcen)
+let ntail = v(xcore.ntail)
+let nsourcep = v(xcore.nsourcep)
+let nsourcen = v(xcore.nsourcen)
 .include ../rail_check.sp
 
 * Read the capacitance at 100 kHz and the resistance at 10 Hz

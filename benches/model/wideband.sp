@@ -6,8 +6,12 @@ set num_threads=1
 
 * Check the held operating point against the closed loop
 op
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let held_current = vecmax(abs(i(vhold_n1))) + vecmax(abs(i(vhold_integrator))) + vecmax(abs(i(vhold_intp))) + vecmax(abs(i(vhold_intn)))
 print held_current
@@ -63,24 +67,35 @@ print g2
 print c2
 
 * Find the input stage's limits and offset with Rz carrying nothing, n1 held
-* Each sweep starts from the held operating point, because a solve from scratch at a far
-* input point can fail over to the transient fallback, which leaves a wrong solution.
+* Slow ramps stand in for DC sweeps. Past a few tens of mV the folded stage's output cascode cuts
+* off and leaves its fold node floating, where the DC points at slow_cold fell over to the
+* transient fallback. Each ramp starts from the held operating point and holds its end.
 reset
 let n1_level = {$held}.v(xdut.n1)
 alter vhold_integrator dc = $&n1_level
-dc vdiff 0 0.3 50m
+alter @vdiff[pwl] = [ 0 0 1m 0.3 1.2m 0.3 ]
+tran 10u 1.2m
 set rising = $curplot
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 reset
 let n1_level = {$held}.v(xdut.n1)
 alter vhold_integrator dc = $&n1_level
-dc vdiff 0 -0.3 -50m
+alter @vdiff[pwl] = [ 0 0 1m -0.3 1.2m -0.3 ]
+tran 10u 1.2m
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
-let i1_max = (vhold_n1#branch[6] - {$rising}.vhold_n1#branch[6])/2
+let i1_max = (vhold_n1#branch[length(vhold_n1#branch) - 1] - {$rising}.vhold_n1#branch[length({$rising}.vhold_n1#branch) - 1])/2
 let vos1 = -{$rising}.vhold_n1#branch[0]/{$input}.gm1 - ({$rising}.v(inp)[0] - {$rising}.v(inn)[0])
 print i1_max
 print vos1
@@ -89,8 +104,12 @@ print vos1
 reset
 alter vhold_n1 dc = 0
 op
+let tail = v(xdut.xcore.tail)
 let sourcep = v(xdut.xcore.sourcep)
 let sourcen = v(xdut.xcore.sourcen)
+let ntail = v(xdut.xcore.ntail)
+let nsourcep = v(xdut.xcore.nsourcep)
+let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let i2_max = i(vhold_out)
 print i2_max

@@ -13,7 +13,7 @@ def corner(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.temp 27\n.param vdd=1.8\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* The cells\n.subckt bias vdd vss pbias vcm vcn vcp\n.ends bias\n")
+    netlist.write_text("* The cells\n.subckt bias vdd vss pbias vcm vcn vcp vsw\n.ends bias\n")
     return header, netlist
 
 
@@ -40,7 +40,7 @@ def test_loop_deck_is_flattened(corner):
 
 def test_control_includes_are_inlined(corner):
     text = deck.build(*corner, ROOT / "benches" / "model" / "wideband.sp")
-    assert text.count('echo "error: the gm stage operating point lies outside the rails"') == 4
+    assert text.count('echo "error: the gm stage operating point lies outside the rails') == 4
     assert "vhold_n1 xdut.n1 0 dc {n1_v} ac 0" in text
 
 

@@ -23,3 +23,10 @@ sets.
   alone.
 - A stopped clock leaves the choppers in whichever phase they held. The clockstop bench holds
   phase 1.
+- The folded input stage can source into n1 only its branch current (0.5 uA at tt) but can sink
+  its whole tail, while the model's tanh clip on gm1 is symmetric and takes the mean of the two
+  limits. A large step that slews the input stage is therefore modelled only roughly.
+- The model takes gm1 and gm3 at 0.3 V input. Between 0 V and vdd gm1 moves by less than 7 % and
+  gm3 more near the hand-over, which the model does not follow.
+- The datasheet benches in corners/characterize.toml take the input common mode from `common`
+  alone and ignore `below_vdd`.
