@@ -4,16 +4,16 @@ crisp-chop input common-mode range, gain 100, choppers frozen in phase {phase}, 
 .include frozen.sp
 .include network.sp
 .option reltol=1e-5
-.param phase=1 common=0.3 start={common - 0.1} top={vdd - 0.1} bottom=-0.2 rate=0.25 trim={0.1/99}
+.param phase=1 common=0.3 start={common - 0.1} top={vdd + 0.2} bottom=-0.2 rate=0.25 trim={0.1/99}
 .param rise={5m + (top - start)/rate} fall={rise + (top - bottom)/rate} pass={fall + (start - bottom)/rate}
 .csparam stop_s={3*pass}
 
-* Hold the common mode at 0.2 V for 5 ms, then ramp it at 0.25 V/s to 0.1 V below vdd, down to 0.2 V below vss
+* Hold the common mode at 0.2 V for 5 ms, then ramp it at 0.25 V/s to 0.2 V above vdd, down to 0.2 V below vss
 * and back, three times
 * Slow ramps stand in for a DC sweep, whose points each needed source stepping and at slow_cold fell
 * back on transient operating points. At 100 V/s the loop's lag left an input error of tens of uV.
-* The ramps stop short of vdd because a starved pair's sources then rise a little above it, which
-* the rail check would refuse.
+* The ramps go 0.2 V past both rails, because the rail-to-rail input holds its limits up to both rails;
+* the rail check allows the tails and sources 0.1 V beyond the rails.
 vshift shift 0 pwl(0 {start-common} 5m {start-common} {rise} {top-common} {fall} {bottom-common} {pass} {start-common}) r=0
 vsig sig shift {common}
 rsource sig inp 10k

@@ -61,9 +61,11 @@ def histogram(results, output):
     import matplotlib.pyplot as plt
 
     figure, axis = plt.subplots(figsize=(6, 3.5))
+    # One set of 1 uV bins for every case between the limits; a seed beyond a limit lands in the edge bin
+    bins = np.linspace(-30, 30, 61)
     for case, samples in results.items():
         offsets = [value[0] for value in samples.values() if isinstance(value, tuple)]
-        axis.hist(offsets, bins=20, alpha=0.6, label=f"{case} ({len(offsets)} seeds)")
+        axis.hist(np.clip(offsets, -30, 30), bins=bins, alpha=0.5, label=f"{case} ({len(offsets)} seeds)")
     axis.axvline(-30, color="grey", linestyle="--", linewidth=0.8)
     axis.axvline(30, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input offset (uV)")

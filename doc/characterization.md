@@ -1,7 +1,7 @@
 # Characterization
 
 Written by `python3 corners/characterize.py` from its `signoff sim corners/characterize.toml` runs on
-2026-12-23. Netlist view: transistors, chop_core extracted, every other
+2026-12-24. Netlist view: transistors, chop_core extracted, every other
 block from its schematic. Do not edit by hand.
 
 These figures are printed for the datasheet and no row of the specification judges them.
@@ -12,9 +12,8 @@ The swing and common-mode benches hold the choppers in phase 1 and ramp their in
 in place of a DC sweep, whose points needed source stepping and at slow_cold fell back on
 transient operating points. The common-mode range ends where the offset moves 100 uV or where
 the open-loop gain falls below 100 dB, at which the gain-100 error reaches the specification's
-0.1 %, whichever comes first. With nominal devices the offset hardly moves until the input
-pairs' tails are starved. The ramp stops 0.1 V below vdd, so an upper edge beyond that is
-reported as an error.
+0.1 %, whichever comes first. The ramps run from 0.2 V below vss to 0.2 V above vdd, and an
+edge that lies beyond either end is reported as an error that names the end of the ramp.
 
 The rejection bench runs one chopped transient at gain 100. The DC figures compare 10-period
 means taken 1 ms after each 50 mV step, and the 1 kHz figures lock in on the last whole cycle
@@ -26,30 +25,30 @@ average of the output stays within 0.1 % of its final value.
 
 | figure | condition | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| supply current (uA) | gain 100, chopping, mean over four whole chop periods | 17.81 | 12.48 | 24.01 |
-| lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01224 | 0.01086 | 0.01941 |
-| highest output (V) | as above | 1.753 | 1.578 | 1.924 |
-| lowest input common mode (V) | gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps | -0.02027 | -0.1643 | 0.11 |
-| highest input common mode (V) | as above | 1.68 | 1.284 | error |
-| PSRR at DC (dB) | gain 100, chopping, 50 mV supply step | 135 | 118.7 | 128.5 |
-| PSRR at 1 kHz (dB) | 50 mV supply sine, output over the nominal gain | 79.6 | 78.92 | 73 |
-| CMRR at DC (dB) | 50 mV common-mode step | 119.8 | 120.8 | 116.1 |
-| CMRR at 1 kHz (dB) | 50 mV common-mode sine, output over the nominal gain | 64.38 | 65.72 | 56.74 |
-| power-up time (us) | gain 10, 10 us supply and clock ramp, to 0.1 % of the final output | 792.4 | 983.1 | 583 |
-| recovery from the top rail (us) | gain 10, 200 us overload, to 0.1 % of the final output | 1016 | 954.3 | 1006 |
-| recovery from the bottom rail (us) | as above | 1110 | 1178 | 969.6 |
-| offset with the clocks stopped (uV) | gain 100, phase 1 held, nominal devices | -0.1607 | -0.1306 | -0.0713 |
+| supply current (uA) | gain 100, chopping, mean over four whole chop periods | 20.34 | 14.28 | 27.42 |
+| lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01019 | 0.009369 | 0.01067 |
+| highest output (V) | as above | 1.753 | 1.578 | 1.926 |
+| lowest input common mode (V) | gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps | error | error | error |
+| highest input common mode (V) | as above | error | error | error |
+| PSRR at DC (dB) | gain 100, chopping, 50 mV supply step | 140.5 | 133.3 | 138.8 |
+| PSRR at 1 kHz (dB) | 50 mV supply sine, output over the nominal gain | 78.02 | 75.22 | 79.57 |
+| CMRR at DC (dB) | 50 mV common-mode step | 122.6 | 120.7 | 123.5 |
+| CMRR at 1 kHz (dB) | 50 mV common-mode sine, output over the nominal gain | 73.4 | 70.22 | 76.49 |
+| power-up time (us) | gain 10, 10 us supply and clock ramp, to 0.1 % of the final output | 769 | 928.4 | 564.9 |
+| recovery from the top rail (us) | gain 10, 200 us overload, to 0.1 % of the final output | 787.4 | 604.8 | 866.4 |
+| recovery from the bottom rail (us) | as above | 1119 | 1170 | 985.3 |
+| offset with the clocks stopped (uV) | gain 100, phase 1 held, nominal devices | -0.1562 | -0.1332 | -0.07736 |
 
 ## Offset with the clocks stopped over mismatch seeds
 
 Over seeds 1 to 10 at tt, with the kit's device mismatch switched on, the offset
-with the clocks stopped has a mean of 194.5 uV and a sigma of
-1159 uV, and the largest reads 2231 uV. You can compare
+with the clocks stopped has a mean of 191.5 uV and a sigma of
+645.9 uV, and the largest reads 1205 uV. You can compare
 it with the chopped offset in the datasheet to see what chopping removes.
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset (uV) | 685.4 | -1666 | 2231 | 562 | 728.3 | -774 | -1388 | 671.2 | 528 | 367.6 |
+| offset (uV) | 629.8 | 284 | 428.5 | 260.9 | 451.5 | 1205 | 494.7 | -180.5 | -1036 | -621.7 |
 
 ## Simulation cost
 
@@ -57,15 +56,20 @@ CPU seconds of each run, one ngspice thread each.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| supply | 10 | 11 | 11 |
-| swing | 10 | 10 | 11 |
-| cmrange | 28 | 26 | 30 |
-| rejection | 216 | 224 | 217 |
-| powerup | 71 | 72 | 72 |
-| overload | 131 | 131 | 131 |
-| clockstop | 2 | 2 | 2 |
-| clockstop, 10 seeds | 7 | | |
+| supply | 20 | 20 | 19 |
+| swing | 17 | 27 | 19 |
+| cmrange | 59 | 64 | 63 |
+| rejection | 434 | 438 | 430 |
+| powerup | 149 | 150 | 150 |
+| overload | 262 | 274 | 268 |
+| clockstop | 3 | 3 | 3 |
+| clockstop, 10 seeds | 10 | | |
 
 ## Failed runs
 
-- cmrange at fast_hot: error: cmrange: cm_high_v: the limits hold to the upper end of the sweep at 1.88 V
+- cmrange at tt: error: cmrange: cm_low_v: the limits hold to the lower end of the sweep at -0.2 V
+- cmrange at slow_cold: error: cmrange: cm_low_v: the limits hold to the lower end of the sweep at -0.2 V
+- cmrange at fast_hot: error: cmrange: cm_low_v: the limits hold to the lower end of the sweep at -0.2 V
+- cmrange at tt: error: cmrange: cm_high_v: the limits hold to the upper end of the sweep at 2 V
+- cmrange at slow_cold: error: cmrange: cm_high_v: the limits hold to the upper end of the sweep at 1.82 V
+- cmrange at fast_hot: error: cmrange: cm_high_v: the limits hold to the upper end of the sweep at 2.18 V
