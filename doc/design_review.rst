@@ -230,3 +230,223 @@ fault and four minor ones. Its figures come from scratch decks of the stage on t
      - Degeneration w=1.41 l=24.8, top loads W=4 L=16 and the pair W=160 L=8. The ripple falls to
        5.74 mVpp worst over the 30 seeds of the sign-off run, still over the stretch row's 2 mV.
      - Ripple row (stretch) at every corner and seed; the note *Noise and ripple*.
+
+Rail-to-rail input
+------------------
+
+The rail-to-rail input gives both paths complementary pairs. Its plan was read by a fresh
+reviewer before any circuit changed (cases X1 to X10), the design that it replaced was run at the
+cases that the change had to mend (D1 to D5), and the new netlists were read again by one more
+fresh reviewer, with only the specification and the plan, before the sign-off (N1 to N6).
+Unless a row names another run, figures come from the sign-off run of 2026-12-23
+(``signoff run signoff/crisp_chop.toml``) with chop_core extracted from its layout and every
+other block simulated from its schematic.
+
+Cases run on the earlier design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - Serious. chop_out's switches open on the falling edges of phi1 and phi2, so the gm stage's
+       own offset leaves a DC current proportional to it times the spacing error of those edges.
+       With phase 1's falling edge and phase 2's rising edge 250 ns late, three tt seeds moved
+       from 0.40, 1.41 and 2.23 uV to -6.53, +18.58 and -20.57 uV.
+     - No circuit fix in this change; the ripple-reduction loop, which nulls the gm stage's
+       offset, is the fix the plan names. The datasheet bounds the edge spacing to 25 ns of half a
+       period. benches/clocks.sp takes ``skew``, which moves both edges and keeps both gaps.
+     - Row ``offset_skew``: ten seeds at tt with a 25 ns skew, worst 3.26 uV.
+   * - D2
+     - Minor. In the drawn core the c_gatep track ran 0.8 um nearer the phi2_b line than c_gaten:
+       0.540 fF against 0.289 fF to phi2_b, and 0.88 fF against 1.07 fF to pbias.
+     - chop_core was redrawn. gatep and gaten drop on mirror-image risers to both pairs and cross
+       on the pairs' gate tracks, and pbias and vsw run more than 8 um from the pairs' gates.
+       On the extracted core the couplings of gatep and gaten to each clock, to pbias (0.217 fF)
+       and to vsw are equal to the last digit printed. They still couple 1.73 fF and 2.11 fF to
+       the switch's steer node, which carries no signal below the hand-over.
+     - ``signoff extract signoff/chop_core.toml`` (build/extracted/chop_core.spice); the cp row
+       (37.4 to 38.2 fF) and LVS of the chop_core sign-off.
+   * - D3
+     - Serious. chop_in's W=0.42 L=0.15 regular-Vt gates reached 4.0 Mohm near 0.85 V at ss,
+       1.62 V, -40 C, so the datasheet's upper common-mode edges, measured with the choppers
+       held, were not figures of the chopping amplifier.
+     - Low-Vt gates, nfet_01v8_lvt W=1 L=0.15 and pfet_01v8_lvt W=1 L=0.35. The datasheet's
+       common-mode range is now measured while chopping (``make common-mode``).
+     - Row ``chop_in_ron`` (new bench ``switches``): at most 28.1 kohm at slow_cold, against
+       50 kohm; the offset rows at 0 V and at vdd.
+   * - D4
+     - Minor. benches/rail_check.sp read only sourcep and sourcen, and only at t = 0.
+     - Every bench sets the tail, both source nodes and the three NMOS-side nodes as whole
+       vectors, and the check refuses any point more than 0.1 V outside the rails over the run.
+     - Every bench that holds the gm stage.
+   * - D5
+     - Minor. The loop bench drives inn from a source, so the output never drives the input pairs'
+       gates as in a unity-gain buffer.
+     - New bench ``buffer``: the output drives inn, and the loop is broken between them by a
+       series voltage and a shunt current.
+     - Row ``buffer_phase_margin`` at fast_hot, 0.7 V below vdd, where the margin is least
+       (74.6 degrees).
+
+Review of the plan
+~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - Serious. Fixed fold sources must carry the NMOS pair's share at every common mode, which
+       either starves the branches or costs 24.5 to 27 uA at typical.
+     - The current switch feeds an NMOS mirror that sets the NMOS tail and, through a tracking
+       diode, the top sources, so they carry the NMOS share only while that pair conducts. The
+       supply reads 20.3 uA at 0.3 V at tt; every corner's figure at 0 V and at vdd is in the
+       datasheet.
+     - Supply row at tt; rows ``ugf_ground``, ``ugf_handover`` and ``ugf_top`` with their phase
+       margins at every corner (195 to 201 kHz worst); N1 below.
+   * - X2
+     - Serious. The base of the noise estimate had to be today's figure.
+     - The NMOS pair and the tracking sources carry nothing at 0.3 V, so they add no noise there.
+     - Noise row (stretch), 121.5 to 130.3 nV/rtHz, within 5 % of 124 at tt and 127 at slow_cold.
+   * - X3
+     - Serious. A demodulator between the sense capacitor and the ripple OTA turns the OTA's
+       offset into a residual gm-stage offset.
+     - The ripple-reduction loop is not built in this change.
+     - None yet.
+   * - X4
+     - Serious. A weak-inversion correction pair slews back from a rail too slowly.
+     - As X3.
+     - None yet.
+   * - X5
+     - Serious. Ten seeds at every new row would take CI past its 30 minutes.
+     - Seeds only at fast_hot with 0 V in, at slow_cold with vdd in and at tt with the clock skew;
+       the 100-seed sweeps are make targets.
+     - The CI wall time in the README.
+   * - X6
+     - Minor. The edge-error example mixed definitions.
+     - The datasheet gives the edge error in ns.
+     - The datasheet's clock tolerance.
+   * - X7
+     - Minor. R3 is 1 / (4 fchop Cp) with gm3 on the differential current.
+     - The cp bench prints that limit (``r3_limit_mohm``).
+     - Row ``cp``.
+   * - X8
+     - Minor. One fixed common mode cannot be the hand-over at every corner.
+     - The hand-over rows take ``below_vdd = 0.8``, and vsw sets the hand-over about 0.25 V
+       below vdd on the tail node at every corner.
+     - Rows ``ugf_handover``, ``phase_margin_handover``, ``gm3_r3_common_mode``,
+       ``gain_ratio_common_mode`` and ``fz_common_mode``.
+   * - X9
+     - Minor. A folded summing stage on a 0.36 V fold node runs its output cascode in triode with
+       n1 at 0.40 V at fast_hot.
+     - The input stage's own cascode bias holds its fold nodes near 0.23 V at fast_hot, so the
+       output cascode has 0.25 V with n1 at 0.49 V.
+     - The loop bench's ``input_vsd_v`` and ``input_vds_v`` at every corner and common mode.
+   * - X10
+     - Minor. Regular-Vt NMOS pairs start where the PMOS pairs stop at ss, 1.62 V, -40 C.
+     - lvt NMOS pairs. UGF at slow_cold stays within -3 % and +3 % of its 0.3 V value from 0 V to
+       vdd (loop bench in a scratch copy, schematic).
+     - The hand-over rows at slow_cold; doc/common_mode.md.
+
+Review of the new netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - Serious. At slow_cold with vdd in, the input stage's tracking sources had 0.22 V against
+       0.81 V on their diode and gave 0.74 uA of the 1.0 uA their NMOS device drew, so each
+       summing branch kept 76 nA, and on seeds the held-phase UGF fell to 9.8 kHz.
+     - Tracking sources at 0.75 of the switched current, three times wider at the same density,
+       and the PMOS cascode bias 50 mV lower. Each branch keeps 0.39 uA there. The NMOS tail then
+       copies 0.8 of the switched current, so gm1 stays within 7 % of its 0.3 V value (note
+       *Rail-to-rail input: summing branches starved at vdd*).
+     - Rows ``ugf_top_seeds`` and ``phase_margin_top_seeds``: ten seeds at slow_cold with vdd in,
+       worst 174 kHz and 82.8 degrees.
+   * - N2
+     - Serious. At ff, 1.62 V, 85 C gm1 at vdd fell 15.4 % below its 0.3 V value, because the top
+       sources sat in triode and took a third of the NMOS pair's signal.
+     - As N1; the top sources have more headroom.
+     - The crossing runs (doc/crossings.md), ``loop`` at fast_hot_low with vdd in.
+   * - N3
+     - Serious. The drawn core read gm3 R3 of 815 to 1225 and a gain ratio of 990 to 1485 with
+       the input at vdd, against 1500 and 2000.
+     - The gm stage's top sources carry 0.75 of the switched current in place of all of it, so the
+       NMOS cascodes carry less and the fold nodes stay over the sinks' saturation edge (note
+       *Rail-to-rail input: drawn core short of gm3 R3 at vdd*).
+     - Rows ``gm3_r3_common_mode`` (worst 2245) and ``gain_ratio_common_mode`` (worst 2466) at
+       0 V, the hand-over and vdd, both phases, every corner.
+   * - N4
+     - Minor. The gm stage's own offset grows at vdd, mostly from the tracking loads, so with the
+       choppers held the integrator spans 0.27 V to 0.84 V around n1 on seeds, and rails on one.
+     - None in this change. While chopping the same seeds regulate; the ripple-reduction loop
+       will null that offset.
+     - Rows ``offset_top_seeds`` (worst 7.11 uV) and ``ugf_top_seeds``.
+   * - N5
+     - Minor. Two comments claimed that the sinks carry the same current at every common mode
+       and that the tracking sources give their NMOS device's share.
+     - Both comments now give the ratios the circuit has.
+     - The netlists.
+   * - N6
+     - Minor. The supply rises to about 27 uA at tt with the input at vdd, above the headline's
+       26 uA, which binds at 0.3 V only.
+     - Quoted at every corner at 0 V, 0.3 V and vdd in the datasheet.
+     - The datasheet's supply table.
+
+Crossings and the redrawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These cases come from ``make crossings`` (doc/crossings.md, 2026-12-23, nominal devices,
+chop_core extracted) and from the sign-off run named above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C6
+     - Minor. At ff, 1.62 V, 85 C with high resistors and capacitors, fz reads 690 Hz with the
+       input at 0 V and 713 Hz at 0.3 V, against the project's 700 Hz (720 Hz at 0.3 V before the
+       rail-to-rail input).
+     - None; listed. Settling at that crossing still reads 774 us against 1 ms, and res_xhigh_po's
+       silicon coefficient, which ngspice drops, lowers the degeneration at 85 C and raises fz.
+       A shorter Rz would restore the margin at the cost of the integrator's phase margin, which
+       is 61.6 degrees at fast_hot against 60.
+     - Rows ``fz`` and ``fz_common_mode`` at the three sign-off corners (905 Hz worst); the
+       crossing record.
+   * - C7
+     - Minor. At ff, 1.62 V, 85 C with the input at vdd, the gain ratio reads 1849 against the
+       plan's 2000 (gm3 R3 1658), because the gm stage's fold nodes sit near the sinks' triode
+       edge there.
+     - None; listed. The offset at that crossing with the input at vdd reads 1.47 uV on nominal
+       devices, and the ratio divides a 3 mV wideband offset to 1.6 uV.
+     - Row ``gain_ratio_common_mode`` at the three sign-off corners (2466 worst); the crossing
+       record.
+   * - L1
+     - Minor. With nominal devices the redrawn core leaves 0.9 mV to 1.3 mV of ripple at the
+       chopping frequency, against 0.008 mV for the core drawn before. The extracted core's
+       capacitances are not symmetric about its axis (for example 15.4 fF from foldp to vss
+       against 8.8 fF from foldn, and 18.2 fF from gatep to sourcep against 16.1 fF from gaten to
+       sourcen); which of them sets the ripple was not traced.
+     - None in this change. The ripple row is a stretch row and reads 3.46 mV worst over the
+       seeds, against 5.74 mV before; the ripple-reduction loop and a symmetric redraw are the
+       fixes.
+     - Ripple row (stretch); the offset runs' ``ripple_mvpp`` on nominal devices.

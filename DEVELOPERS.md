@@ -35,7 +35,16 @@ Run one bench at one corner while you design, for example:
 ```
 make loop CORNER=slow_cold PHASE=2
 make startup CORNER=fast_hot RAMP=1m
+make offset CORNER=fast_hot COMMON=0
+make loop CORNER=slow_cold BELOW_VDD=0.8
+make offset SKEW=25n
 ```
+
+The supply, offset, settle, gain100, loop and buffer targets pass `COMMON` (the input common mode
+in volts) and `BELOW_VDD` (the input common mode below the corner's own vdd, which overrides
+`COMMON` when it is 0 or more) to the bench, and the chopping benches pass `SKEW`, which moves
+phase 1's falling edge and phase 2's rising edge later by that time and keeps both non-overlap
+gaps. The selection lives once, in benches/common.sp, and clocks.sp takes `skew`.
 
 Each target calls `signoff sim signoff/crisp_chop.toml BENCH`, which supplies the kit models,
 the corner's temperature and supply, the mismatch seed and the bench parameters, and leaves the
@@ -58,8 +67,10 @@ background.
 
 Two longer runs stay out of CI and record their results in doc/. `make crossings` runs each
 block's bench at the crossing corners of `corners/crossings.toml` (doc/crossings.md), and
-`make sweep` runs the offset bench over 100 seeds at tt and slow_cold (doc/offset_sweep.md and
-its histogram). Both files are written by their scripts and are not edited by hand.
+`make sweep` runs the offset bench over 100 seeds at 0.3 V at tt and slow_cold, at 0 V at
+fast_hot and at vdd at slow_cold (doc/offset_sweep.md and its histogram). `make common-mode` runs
+the offset bench (chopping) and the loop bench at every 0.1 V of input common mode and at vdd at
+the three corners (doc/common_mode.md and doc/common_mode.png). Both files are written by their scripts and are not edited by hand.
 
 ## Conventions
 
@@ -92,9 +103,13 @@ and waveform, and model_parameters.txt. `python3 -m crisp_chop.extract` runs the
 alone. `make spectrum` renders the one-second record at tt and writes doc/spectrum.md and
 doc/spectrum.png.
 
-benches/CAVEATS.md lists the simulator's and the models' caveats. The benches share benches/common.sp (the supply source and the mid-supply reference, `midref`)
-and benches/rail_check.sp, which a deck includes in its control section after setting
-`sourcep` and `sourcen` to the gm stage's pair sources, to refuse a false operating point.
+benches/CAVEATS.md lists the simulator's and the models' caveats. The benches share
+benches/common.sp (the supply source, the input common mode `input_common` and the mid-supply
+reference, `midref`) and benches/rail_check.sp, which a deck includes in its control section
+after setting `tail`, `sourcep`, `sourcen`, `ntail`, `nsourcep` and `nsourcen` to the gm stage's
+degenerated nodes (whole vectors in a transient, so the check covers the run), to refuse a false
+operating point. The buffer bench (benches/buffer.sp) closes the amplifier as a unity-gain
+buffer, the output driving inn and both input pairs' gates, and reads the loop's phase margin.
 
 The datasheet benches that no row judges (swing, cmrange, rejection, powerup, overload,
 clockstop) live in corners/characterize.toml, outside CI, and `make characterize` runs them at
@@ -108,7 +123,7 @@ the three corners into doc/characterization.md and the datasheet's table.
 | tests/faults/rz_length.patch | Rz entered with twice its length | fz (crisp_chop.toml) |
 | tests/faults/chop_core_clock_swap.patch | the input chopper's PMOS clock labels swapped in the layout script | LVS (chop_core.toml) |
 
-The Rz fault also moves the model. With it applied, the model bench at tt read fz 494 Hz in place
-of 988 Hz, and settling times of 811 us for the model and 849 us for the transistors, in place
-of 566 us and 578 us (`signoff sim signoff/crisp_chop.toml model --corner tt` on a patched copy,
-2026-12-23, chop_core extracted).
+The Rz fault also moves the model. With it applied, the model bench at tt read fz 496 Hz in place
+of 991 Hz, and settling times of 834 us for the model and 846 us for the transistors, in place
+of 565 us and 570 us (`signoff sim signoff/crisp_chop.toml model --corner tt` on a patched copy
+and on the unpatched tree, 2026-12-23, chop_core extracted).

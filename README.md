@@ -4,31 +4,36 @@ crisp-chop is a chopper-stabilized operational amplifier with multipath compensa
 SKY130, for the sensor front end of a low-power microcontroller. An unchopped two-stage Miller
 path sets the bandwidth. A chopped path with an integrator runs beside it, takes over below
 about 1 kHz and divides the wideband path's offset and 1/f noise by its own gain, so that the
-untrimmed input offset stays under 30 uV at every corner on under 26 uA. Every block is a
-hand-written SPICE subcircuit on the kit's devices.
+untrimmed input offset stays under 30 uV at every corner on under 26 uA. Both paths take
+complementary input pairs, so the input common mode may sit anywhere from 0 V to vdd. Every
+block is a hand-written SPICE subcircuit on the kit's devices.
 
 ## Block diagram
 
 ```
               +----------------------------------------------------+
- inp --+----->| input_stage (PMOS pair) --> n1 --> output_stage    |---+--> out
- inn --|--+-->|                             ^     (class A, Cc)   |   |    20 pF
-       |  |   |                             | Rz                   |   |
-       |  |   |  chop_core (drawn)          |                      |   |
+ inp --+----->| input_stage (PMOS and      --> n1 --> output_stage |---+--> out
+ inn --|--+-->|  NMOS pairs, folded)            ^     (class A, Cc)|   |    20 pF
+       |  |   |                                 | Rz               |   |
+       |  |   |  chop_core (drawn)              |                  |   |
        +--+-->|  chop_in --> gm_stage --> chop_out --> integrator   |   |
-              |  (CMOS TGs)  (degenerated   (CMOS TGs)  (Cint)      |   |
-              |              PMOS pair folded                       |   |
-              |              into cascoded                          |   |
-              |              sinks, CMFB)                           |   |
+              |  (low-Vt     (degenerated   (CMOS TGs)  (Cint)      |   |
+              |   TGs)       PMOS and NMOS                          |   |
+              |              pairs folded,                          |   |
+              |              cascoded, CMFB)                        |   |
               +----------------------------------------------------+   |
- phi1, phi1_b, phi2, phi2_b: chopper clocks     bias: beta multiplier, start-up
+ phi1, phi1_b, phi2, phi2_b: chopper clocks
+ bias: beta multiplier, start-up, vsw sets where both stages hand their tails to the NMOS pairs
 ```
 
 The wideband path and the chopped path sum their currents at n1, the input of the output stage.
 The integrator drives n1 through Rz, whose zero near 1 kHz cancels the integrator's pole, so the
-open-loop response falls as one pole through the unity-gain frequency. The gm stage's pair folds
-into NMOS sinks, so its drains sit near 0.36 V whatever the supply, and its outputs are cascoded
-on both sides.
+open-loop response falls as one pole through the unity-gain frequency. In each stage a current
+switch hands the PMOS pair's tail to an lvt NMOS pair as the input nears vdd, about 0.8 V below
+it, and the same switched current sets tracking top sources for the NMOS pair, so that they carry
+current only while that pair conducts. The gm stage folds both pairs into cascoded outputs with
+common-mode feedback; the input stage folds them into a cascoded summing stage whose mirror
+drives n1.
 
 ## Results
 
@@ -52,39 +57,58 @@ signoff` to bring the table up to date.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| supply_current | at most 26 | 17.8 | not required | not required | uA | schematic | met |
-| offset | at most 30 | 2.23 | 2.75 | 1.97 | uV | schematic | met |
-| ugf | at least 150 | 244 | 174 | 331 | kHz | schematic | met |
-| phase_margin | at least 50 | 78.0 | 78.8 | 75.6 | deg | schematic | met |
-| settling | at most 1000 | 578 | 645 | 496 | us | schematic | met |
-| model_settling | at most 15 | 2.07 | 1.43 | 6.62 | % | schematic | met |
-| gain_100 | at most 0.1 | 0.00560 | not required | not required | % | schematic | met |
-| gain_10 | at most 0.1 | 0.000511 | 0.000767 | 0.000439 | % | schematic | met |
-| integrator_pm | at least 60 | 65.4 | 69.5 | 61.8 | deg | schematic | met |
-| cmfb_pm | at least 60 | 93.8 | 96.7 | 91.9 | deg | schematic | met |
-| startup | at most 100 | 5.45 | 21.5 | 4.47 | us | schematic | met |
-| ripple (stretch) | at most 2 | 3.38 | 2.05 | 5.74 | mV | schematic | stretch missed |
-| noise (stretch) | at most 80 | 124 | 127 | 115 | nV/rtHz | schematic | stretch missed |
+| supply_current | at most 26 | 20.3 | not required | not required | uA | schematic | met |
+| offset | at most 30 | 2.22 | 2.57 | 2.21 | uV | schematic | met |
+| ugf | at least 150 | 272 | 194 | 368 | kHz | schematic | met |
+| phase_margin | at least 50 | 78.1 | 78.6 | 75.6 | deg | schematic | met |
+| settling | at most 1000 | 570 | 630 | 482 | us | schematic | met |
+| model_settling | at most 15 | 0.731 | 3.14 | 2.86 | % | schematic | met |
+| gain_100 | at most 0.1 | 0.00199 | not required | not required | % | schematic | met |
+| gain_10 | at most 0.1 | 0.000221 | 0.00735 | 0.000200 | % | schematic | met |
+| integrator_pm | at least 60 | 65.3 | 69.5 | 61.6 | deg | schematic | met |
+| cmfb_pm | at least 60 | 93.9 | 96.8 | 92.1 | deg | schematic | met |
+| startup | at most 100 | 6.66 | 21.9 | 5.08 | us | schematic | met |
+| ripple (stretch) | at most 2 | 2.19 | 1.38 | 3.46 | mV | schematic | stretch missed |
+| noise (stretch) | at most 80 | 129 | 130 | 122 | nV/rtHz | schematic | stretch missed |
 
 The model against the transistors, gain 10, 50 mV step (model bench of the same run; the model's parameters come from block runs at each corner with chop_core extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model settling time (us) | 566 | 654 | 463 |
-| transistors' settling time (us) | 578 | 645 | 496 |
-| difference (%) | 2.07 | 1.43 | 6.62 |
+| model settling time (us) | 565 | 650 | 468 |
+| transistors' settling time (us) | 570 | 630 | 482 |
+| difference (%) | 0.731 | 3.14 | 2.86 |
 
 The project's own rows, which hold the budgets between the blocks:
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| gain_ratio | at least 2000 | 10513 | 11308 | 8901 | - | schematic | met |
-| gm3_r3 | at least 1500 | 9213 | 9228 | 8381 | - | schematic | met |
-| cp | at most 75 | 40.9 | 41.4 | 40.5 | fF | schematic | met |
-| gain_ratio_low_supply | at least 2000 | 10193 | 11308 | 8244 | - | schematic | met |
-| gm3_r3_low_supply | at least 1500 | 8884 | 9228 | 7667 | - | schematic | met |
-| offset_ground | at most 30 | 1.81 | 0.0465 | not required | uV | schematic | met |
-| fz | at least 700 | 978 | 894 | 1170 | Hz | schematic | met |
+| gain_ratio | at least 2000 | 7554 | 8064 | 6430 | - | schematic | met |
+| gm3_r3 | at least 1500 | 6981 | 6992 | 6289 | - | schematic | met |
+| cp | at most 75 | 37.8 | 38.2 | 37.4 | fF | schematic | met |
+| gain_ratio_low_supply | at least 2000 | 7246 | 8064 | 5871 | - | schematic | met |
+| gm3_r3_low_supply | at least 1500 | 6671 | 6992 | 5715 | - | schematic | met |
+| offset_ground | at most 30 | 0.382 | 0.395 | 0.473 | uV | schematic | met |
+| offset_top | at most 30 | 0.808 | 0.711 | 1.14 | uV | schematic | met |
+| offset_ground_seeds | at most 30 | not required | not required | 2.53 | uV | schematic | met |
+| offset_top_seeds | at most 30 | not required | 7.11 | not required | uV | schematic | met |
+| ugf_ground | at least 150 | 272 | 195 | 365 | kHz | schematic | met |
+| ugf_handover | at least 150 | 286 | 198 | 379 | kHz | schematic | met |
+| ugf_top | at least 150 | 279 | 201 | 356 | kHz | schematic | met |
+| phase_margin_ground | at least 50 | 75.5 | 75.3 | 73.4 | deg | schematic | met |
+| phase_margin_handover | at least 50 | 82.4 | 82.8 | 80.4 | deg | schematic | met |
+| phase_margin_top | at least 50 | 87.6 | 87.9 | 86.2 | deg | schematic | met |
+| ugf_top_seeds | at least 150 | not required | 174 | not required | kHz | schematic | met |
+| phase_margin_top_seeds | at least 50 | not required | 82.8 | not required | deg | schematic | met |
+| gm3_r3_common_mode | at least 1500 | 2535 | 2373 | 2245 | - | schematic | met |
+| gain_ratio_common_mode | at least 2000 | 2817 | 2785 | 2466 | - | schematic | met |
+| fz_common_mode | 700 to 3000 | 980 | 905 | 1139 | Hz | schematic | met |
+| settling_ground | at most 1000 | 560 | 618 | 473 | us | schematic | met |
+| settling_top | at most 1000 | 544 | 644 | 482 | us | schematic | met |
+| buffer_phase_margin | at least 50 | not required | not required | 74.6 | deg | schematic | met |
+| chop_in_ron | at most 50 | 8.35 | 28.1 | 5.39 | kohm | as configured | met |
+| offset_skew | at most 30 | 3.26 | not required | not required | uV | schematic | met |
+| fz | at least 700 | 979 | 907 | 1155 | Hz | schematic | met |
 | rz_tempco | at least 300 | 496 | not required | not required | ppm/K | as configured | met |
 
 <!-- end of results table -->
@@ -93,37 +117,51 @@ The noise figure is the chopped path's .noise density at 20 kHz with the chopper
 referred to the input, with the degeneration's 4kTR added by hand. Why the two stretch rows are
 missed, and what meeting them would take, is in doc/noise_and_ripple.md.
 
-The 0 V row leaves out fast_hot, where the gm stage's pair runs out of headroom at 0 V input and
-the offset reads 9.6 mV. The specification fixes the input common mode at 0.3 V.
+The specification fixes the input common mode at 0.3 V. The rows from offset_ground to
+offset_skew hold the rail-to-rail input: the offset with the input at 0 V and at the corner's own
+vdd (nominal devices at every corner, ten seeds where the spread is widest), UGF and phase
+margin at 0 V, at the hand-over (0.8 V below vdd) and at vdd, the chopped path's gain and zero at
+those three points, settling at 0 V and at vdd, the unity-gain buffer's phase margin, the input
+chopper's on-resistance and the offset with the clock edges 25 ns late. chop_in_ron runs the
+schematic of chop_in, which is the part of the drawn chop_core whose devices it measures.
 
 chop_core is drawn by `layout/chop_core.tcl` from the kit's device generators. Its own sign-off
 (`signoff run signoff/chop_core.toml`, 2026-12-23) finds no DRC error in the kit's KLayout deck or
-Magic's full rules, matches LVS, and reads Cp at 40.5 to 41.4 fF on the extracted core. It
-measures 107 um by 95.6 um, 10,229 um2 (not a specification figure). The picture is
+Magic's full rules, matches LVS, and reads Cp at 37.4 to 38.2 fF on the extracted core. It
+measures 126.6 um by 117.2 um, 14,838 um2 (not a specification figure). The picture is
 doc/chop_core_layout.png. Both configurations ended SIGNOFF PASS in that run, and
 `signoff/pending` is empty.
 
 The real-number model, model/crisp_chop.sv, takes its parameters from block runs at each corner
-and settles within 2.1 %, 1.4 % and 6.6 % of the transistors at tt, slow_cold and fast_hot (the
+and settles within 0.7 %, 3.1 % and 2.9 % of the transistors at tt, slow_cold and fast_hot (the
 model_settling row above). `make spectrum` runs it for one second at tt and writes its output
 spectrum (doc/spectrum.png, doc/spectrum.md). The datasheet, doc/datasheet.md, gives how to
 connect and clock the amplifier, every figure above, and the figures an integrator needs beside
-them (output swing, input common-mode range, PSRR and CMRR, power-up and overload recovery, and
-the offset when the clocks stop), which `make characterize` runs outside CI into
-doc/characterization.md.
+them (output swing, PSRR and CMRR, power-up and overload recovery, and the offset when the
+clocks stop), which `make characterize` runs outside CI into doc/characterization.md. `make
+common-mode` measures the input common-mode range while chopping at every corner, with the input
+bias current, into doc/common_mode.md and doc/common_mode.png.
 
 The crossing corners (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and the passives crossed
 against the transistors) are run outside CI by `make crossings` and recorded in
-doc/crossings.md. Every binding row of the specification that those benches measure is met there. The 0 V input row is
-missed at the three hot crossings, as at fast_hot. The offset over 100 mismatch seeds at tt and slow_cold is run by `make sweep`
-and recorded in doc/offset_sweep.md with its histogram (worst 5.56 uV, sigma 1.13 uV at
-slow_cold, chop_core extracted).
+doc/crossings.md, once on nominal devices at 0.3 V, at 0 V, near the hand-over and at vdd. Every
+binding row of the specification that those benches measure is met there, and the offset reads
+at most 1.5 uV at every crossing and common mode. Two of the project's own budgets are missed
+there and listed in doc/design_review.rst: fz reads 690 Hz at 0 V at ff with high passives
+(against 700 Hz), and the gain ratio reads 1849 with the input at vdd at ff, 1.62 V, 85 C
+(against 2000). The supply row, which binds at tt only, reads more than 26 uA at some crossings.
+`make sweep` runs the offset bench over 100 mismatch seeds in four cases, tt and slow_cold at
+0.3 V, fast_hot at 0 V and slow_cold at vdd (the run that ended 2026-12-24, chop_core
+extracted; doc/offset_sweep.md, doc/offset_histogram.png). Every seed gave a figure and the
+worst offset reads 6.2, 8.3, 6.9 and 16.0 uV. The spread is widest at vdd at slow_cold (sigma
+4.6 uV against 1.3 to 1.7 uV in the other cases), which is also where the chopped path's gain
+ratio is lowest. The worst ripple over those seeds reads 9.1 mV, against the stretch row's 2 mV.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
-| inp, inn | input | amplifier inputs, common mode 0.3 V |
+| inp, inn | input | amplifier inputs, common mode 0 V to vdd |
 | out | output | class-A output, centred at vdd/2, for 20 pF and a 1 Mohm feedback network |
 | phi1, phi1_b | input | chopper phase 1 and its complement, 20 kHz, rail to rail |
 | phi2, phi2_b | input | chopper phase 2 and its complement, non-overlapping with phase 1 |
@@ -160,9 +198,12 @@ both configurations (2026-12-23).
 
 Every bench target first draws chop_core with Magic (`make layout`), because the benches
 simulate its extracted netlist. Every bench has its own target (`make offset CORNER=slow_cold`,
-`make loop PHASE=2`, `make startup RAMP=1m`, `make model CORNER=fast_hot`, `make cp`), and `make
-signoff` runs the whole sign-off of both configurations at every corner. The offset, supply,
-gain100 and settle benches take the input common mode as a parameter, for example
-`signoff sim signoff/crisp_chop.toml offset --corner tt --at common=0.1`. The benches share
-their supply, mid-supply reference and operating-point check through benches/common.sp and
+`make loop PHASE=2`, `make buffer`, `make switches`, `make startup RAMP=1m`, `make model
+CORNER=fast_hot`, `make cp`), and `make signoff` runs the whole sign-off of both configurations
+at every corner. The supply, offset, settle, gain100, loop and buffer targets take the input
+common mode as `COMMON=0.1` (volts) or `BELOW_VDD=0` (volts below the corner's own vdd), and the
+chopping benches take `SKEW=25n`, which moves phase 1's falling edge and phase 2's rising edge
+later by that time. The same settings work with `signoff sim`, for example `signoff sim
+signoff/crisp_chop.toml offset --corner tt --at below_vdd=0`. The benches share their supply,
+input common mode, mid-supply reference and operating-point check through benches/common.sp and
 benches/rail_check.sp. The setup of a new checkout is in DEVELOPERS.md.

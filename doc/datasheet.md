@@ -2,28 +2,39 @@
 
 crisp-chop is a chopper-stabilized operational amplifier with multipath compensation for the
 sensor front end of a low-power microcontroller in SKY130. It holds the untrimmed input offset
-under 30 uV at every corner and mismatch draw on about 18 uA (the offset and supply rows of
-the sign-off run below, transistors). A two-stage Miller path sets the
-bandwidth. A chopped gm stage and an integrator run beside it, take over below about 1 kHz and
+under 30 uV at every corner and mismatch draw on about 20 uA (the offset and supply rows of
+the sign-off run below, transistors), with its input common mode anywhere from 0 V to vdd. A
+two-stage Miller path sets the bandwidth. A chopped gm stage and an integrator run beside it, take over below about 1 kHz and
 divide the wideband path's offset and 1/f noise by their own gain. You give it a supply of
 1.62 V to 1.98 V, a feedback network and two non-overlapping 20 kHz clocks.
 
 ## How it works
 
-The input stage (a PMOS pair with a mirror load) and the chopped path both drive n1, the input
-of the class-A output stage, and Cc closes the Miller loop around the output stage. In the
-chopped path, chop_in swaps the inputs at 20 kHz, the folded-cascode gm stage amplifies them,
-and chop_out swaps its output currents back, so the gm stage's own offset and 1/f noise leave
+The input stage and the chopped path both drive n1, the input of the class-A output stage, and
+Cc closes the Miller loop around the output stage. In the chopped path, chop_in swaps the inputs
+at 20 kHz, the folded-cascode gm stage amplifies them, and chop_out swaps its output currents
+back, so the gm stage's own offset and 1/f noise leave
 as a 20 kHz current while the signal stays at baseband. The integrator (Cint) collects that
 current and drives n1 through Rz. The zero of Rz and Cint cancels the integrator's pole near
 1 kHz, so the open-loop gain falls as one pole through the unity-gain frequency. The README's
 block diagram shows the blocks and their nets.
 
+Both gain stages take complementary pairs, so every figure holds from 0 V to vdd at the input.
+A PMOS pair works from 0 V up. As the common mode rises, the pair's tail node climbs towards
+vdd, and a current switch, a PMOS device whose gate sits on the bias line vsw, takes the tail
+current over and hands it to an lvt NMOS pair through an NMOS mirror. The hand-over is centred
+where the tail node sits about 0.25 V below vdd, about 0.8 V below vdd at the input, at every
+corner. The same switched current sets tracking top sources for the NMOS pair's drains, so
+they carry current only while that pair conducts. In the input stage the two pairs fold into a
+cascoded summing stage whose mirror drives n1; in the gm stage the NMOS pair has its own
+res_xhigh_po degeneration and folds into the top loads. chop_in uses low-Vt transmission gates
+that conduct at every common mode.
+
 ## Connecting it
 
 | pin | direction | description |
 |---|---|---|
-| inp, inn | input | amplifier inputs, common mode 0.3 V, driven through about 10 kohm |
+| inp, inn | input | amplifier inputs, common mode 0 V to vdd, driven through about 10 kohm |
 | out | output | class-A output, centred at vdd/2, for 20 pF and a 1 Mohm feedback network |
 | phi1, phi1_b | input | chopper phase 1 and its complement, 20 kHz, rail to rail |
 | phi2, phi2_b | input | chopper phase 2 and its complement, non-overlapping with phase 1 |
@@ -41,7 +52,7 @@ the ratio holds over process and temperature.
 |---|---|
 | supply | 1.62 V to 1.98 V |
 | temperature | -40 C to 85 C |
-| input common mode | 0.3 V, as specified; see the input common-mode range below |
+| input common mode | 0 V to vdd; the specification's figures are at 0.3 V |
 | load | 20 pF and the feedback network |
 
 ## Clocking it
@@ -51,11 +62,20 @@ phi2_b as their complements. The benches use 10 ns edges through 1 kohm, which s
 host's clock buffers, and start in phase 1. Each phase must end before the other begins, or the
 gm stage's outputs are shorted across the integrator for the overlap.
 
+Keep the spacing between phi1's and phi2's falling edges within 25 ns of half a period. chop_out
+opens on those edges, so a spacing error d leaves the gm stage's own offset Vos3 as a DC term of
+about 2 Vos3 d / T at the input. With phase 1's falling edge and phase 2's rising edge 25 ns
+late, the offset stays within 3.3 uV over ten mismatch seeds at tt (row offset_skew of the
+sign-off run, transistors, chop_core extracted). On the design before the rail-to-rail input,
+250 ns moved one tt seed by about 20 uV (offset bench with the edges moved, chop_core
+extracted). A ripple-reduction loop, not yet built, would widen this tolerance.
+
 The chopped path averages its own offset away only while the clocks run. If the clocks stop,
 the amplifier keeps working with the choppers held, but the gm stage's offset is no longer
 modulated and reaches the input almost in full. Over ten mismatch seeds at tt that offset has a
-sigma of 1.16 mV (doc/characterization.md), against about 1 uV while chopping. After the clocks
-restart, the chop-period average settles as after a step, within about a millisecond.
+sigma of 0.65 mV (`make characterize` of 2026-12-24, doc/characterization.md), against
+about 1 uV while chopping. After the clocks restart, the chop-period average settles as after a
+step, within about a millisecond.
 
 ## Figures at the three corners
 
@@ -80,47 +100,106 @@ signoff` to bring the table up to date.
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| supply_current | at most 26 | 17.8 | not required | not required | uA | schematic | met |
-| offset | at most 30 | 2.23 | 2.75 | 1.97 | uV | schematic | met |
-| ugf | at least 150 | 244 | 174 | 331 | kHz | schematic | met |
-| phase_margin | at least 50 | 78.0 | 78.8 | 75.6 | deg | schematic | met |
-| settling | at most 1000 | 578 | 645 | 496 | us | schematic | met |
-| model_settling | at most 15 | 2.07 | 1.43 | 6.62 | % | schematic | met |
-| gain_100 | at most 0.1 | 0.00560 | not required | not required | % | schematic | met |
-| gain_10 | at most 0.1 | 0.000511 | 0.000767 | 0.000439 | % | schematic | met |
-| integrator_pm | at least 60 | 65.4 | 69.5 | 61.8 | deg | schematic | met |
-| cmfb_pm | at least 60 | 93.8 | 96.7 | 91.9 | deg | schematic | met |
-| startup | at most 100 | 5.45 | 21.5 | 4.47 | us | schematic | met |
-| ripple (stretch) | at most 2 | 3.38 | 2.05 | 5.74 | mV | schematic | stretch missed |
-| noise (stretch) | at most 80 | 124 | 127 | 115 | nV/rtHz | schematic | stretch missed |
+| supply_current | at most 26 | 20.3 | not required | not required | uA | schematic | met |
+| offset | at most 30 | 2.22 | 2.57 | 2.21 | uV | schematic | met |
+| ugf | at least 150 | 272 | 194 | 368 | kHz | schematic | met |
+| phase_margin | at least 50 | 78.1 | 78.6 | 75.6 | deg | schematic | met |
+| settling | at most 1000 | 570 | 630 | 482 | us | schematic | met |
+| model_settling | at most 15 | 0.731 | 3.14 | 2.86 | % | schematic | met |
+| gain_100 | at most 0.1 | 0.00199 | not required | not required | % | schematic | met |
+| gain_10 | at most 0.1 | 0.000221 | 0.00735 | 0.000200 | % | schematic | met |
+| integrator_pm | at least 60 | 65.3 | 69.5 | 61.6 | deg | schematic | met |
+| cmfb_pm | at least 60 | 93.9 | 96.8 | 92.1 | deg | schematic | met |
+| startup | at most 100 | 6.66 | 21.9 | 5.08 | us | schematic | met |
+| ripple (stretch) | at most 2 | 2.19 | 1.38 | 3.46 | mV | schematic | stretch missed |
+| noise (stretch) | at most 80 | 129 | 130 | 122 | nV/rtHz | schematic | stretch missed |
 
 The model against the transistors, gain 10, 50 mV step (model bench of the same run; the model's parameters come from block runs at each corner with chop_core extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model settling time (us) | 566 | 654 | 463 |
-| transistors' settling time (us) | 578 | 645 | 496 |
-| difference (%) | 2.07 | 1.43 | 6.62 |
+| model settling time (us) | 565 | 650 | 468 |
+| transistors' settling time (us) | 570 | 630 | 482 |
+| difference (%) | 0.731 | 3.14 | 2.86 |
 
 The project's own rows, which hold the budgets between the blocks:
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| gain_ratio | at least 2000 | 10513 | 11308 | 8901 | - | schematic | met |
-| gm3_r3 | at least 1500 | 9213 | 9228 | 8381 | - | schematic | met |
-| cp | at most 75 | 40.9 | 41.4 | 40.5 | fF | schematic | met |
-| gain_ratio_low_supply | at least 2000 | 10193 | 11308 | 8244 | - | schematic | met |
-| gm3_r3_low_supply | at least 1500 | 8884 | 9228 | 7667 | - | schematic | met |
-| offset_ground | at most 30 | 1.81 | 0.0465 | not required | uV | schematic | met |
-| fz | at least 700 | 978 | 894 | 1170 | Hz | schematic | met |
+| gain_ratio | at least 2000 | 7554 | 8064 | 6430 | - | schematic | met |
+| gm3_r3 | at least 1500 | 6981 | 6992 | 6289 | - | schematic | met |
+| cp | at most 75 | 37.8 | 38.2 | 37.4 | fF | schematic | met |
+| gain_ratio_low_supply | at least 2000 | 7246 | 8064 | 5871 | - | schematic | met |
+| gm3_r3_low_supply | at least 1500 | 6671 | 6992 | 5715 | - | schematic | met |
+| offset_ground | at most 30 | 0.382 | 0.395 | 0.473 | uV | schematic | met |
+| offset_top | at most 30 | 0.808 | 0.711 | 1.14 | uV | schematic | met |
+| offset_ground_seeds | at most 30 | not required | not required | 2.53 | uV | schematic | met |
+| offset_top_seeds | at most 30 | not required | 7.11 | not required | uV | schematic | met |
+| ugf_ground | at least 150 | 272 | 195 | 365 | kHz | schematic | met |
+| ugf_handover | at least 150 | 286 | 198 | 379 | kHz | schematic | met |
+| ugf_top | at least 150 | 279 | 201 | 356 | kHz | schematic | met |
+| phase_margin_ground | at least 50 | 75.5 | 75.3 | 73.4 | deg | schematic | met |
+| phase_margin_handover | at least 50 | 82.4 | 82.8 | 80.4 | deg | schematic | met |
+| phase_margin_top | at least 50 | 87.6 | 87.9 | 86.2 | deg | schematic | met |
+| ugf_top_seeds | at least 150 | not required | 174 | not required | kHz | schematic | met |
+| phase_margin_top_seeds | at least 50 | not required | 82.8 | not required | deg | schematic | met |
+| gm3_r3_common_mode | at least 1500 | 2535 | 2373 | 2245 | - | schematic | met |
+| gain_ratio_common_mode | at least 2000 | 2817 | 2785 | 2466 | - | schematic | met |
+| fz_common_mode | 700 to 3000 | 980 | 905 | 1139 | Hz | schematic | met |
+| settling_ground | at most 1000 | 560 | 618 | 473 | us | schematic | met |
+| settling_top | at most 1000 | 544 | 644 | 482 | us | schematic | met |
+| buffer_phase_margin | at least 50 | not required | not required | 74.6 | deg | schematic | met |
+| chop_in_ron | at most 50 | 8.35 | 28.1 | 5.39 | kohm | as configured | met |
+| offset_skew | at most 30 | 3.26 | not required | not required | uV | schematic | met |
+| fz | at least 700 | 979 | 907 | 1155 | Hz | schematic | met |
 | rz_tempco | at least 300 | 496 | not required | not required | ppm/K | as configured | met |
 
 <!-- end of results table -->
 
 The offset and ripple rows judge ten mismatch seeds at each corner. The noise row is the chopped
 path's .noise density at 20 kHz with the choppers static, referred to the input, with the
-degeneration's 4kTR added by hand, and is an estimate. The 0 V input row leaves out fast_hot,
-where the gm stage's pair runs out of headroom at 0 V input and the offset reads 9.6 mV.
+degeneration's 4kTR added by hand, and is an estimate. The rows from offset_ground on hold the
+rail-to-rail input at 0 V, at the hand-over 0.8 V below vdd and at vdd, with ten seeds at
+fast_hot for 0 V and at slow_cold for vdd. chop_in_ron runs the schematic of chop_in alone.
+
+## Supply current over the input common mode
+
+The supply row binds at 0.3 V input at tt. Above the hand-over the tracking diodes and sources
+draw current of their own, so the supply rises with the input near vdd:
+
+| input common mode | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 0 V | 20.4 uA | 14.3 uA | 27.5 uA |
+| 0.3 V | 20.3 uA | 14.3 uA | 27.4 uA |
+| vdd | 28.7 uA | 19.6 uA | 39.2 uA |
+
+Transistors, chop_core extracted, from the supply bench (gain 100, chopping, mean over four whole
+chop periods), run with `signoff sim signoff/crisp_chop.toml supply --corner CORNER --at
+common=0,0.3 --at below_vdd=-1` and `--at common=0.3 --at below_vdd=0` on 2026-12-23.
+
+## Input common-mode range and bias current
+
+The input common-mode range, measured while chopping in gain 100 with every 0.1 V of input from
+0 V and at the corner's own vdd, is the whole supply at every corner:
+
+| corner | range | worst offset in range | lowest UGF over the range |
+|---|---|---|---|
+| tt | 0 V to 1.80 V | 0.81 uV | 270 kHz |
+| slow_cold | 0 V to 1.62 V | 0.73 uV | 189 kHz |
+| fast_hot | 0 V to 1.98 V | 1.14 uV | 356 kHz |
+
+![Offset and UGF against the input common mode](common_mode.png)
+
+Transistors on nominal devices, chop_core extracted, from `make common-mode`
+(corners/common_mode.py, 2026-12-23), which writes doc/common_mode.md with every point. The
+offset comes from the offset bench while chopping, and UGF from the loop bench with the choppers
+held in phase 1. The offset rows of the sign-off run hold it over mismatch seeds at 0 V and at
+vdd.
+
+The input bias current, the mean current into inp over whole chop periods, rises linearly with
+the common mode, from -7 pA at 0 V through -1.6 pA at 0.3 V to +25 pA at vdd at tt (-6 pA to
++23 pA at slow_cold, -8 pA to +32 pA at fast_hot, same runs). Through a 10 kohm source it moves
+the input by under 0.4 uV.
 
 ## Integrator figures
 
@@ -131,33 +210,34 @@ time, and the table below.
 
 <!-- characterization table: written by corners/characterize.py; do not edit -->
 
-Transistors, chop_core extracted, from `make characterize` of 2026-12-23 (doc/characterization.md).
+Transistors, chop_core extracted, from `make characterize` of 2026-12-24 (doc/characterization.md).
 
 | figure | condition | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| supply current (uA) | gain 100, chopping, mean over four whole chop periods | 17.81 | 12.48 | 24.01 |
-| lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01224 | 0.01086 | 0.01941 |
-| highest output (V) | as above | 1.753 | 1.578 | 1.924 |
-| lowest input common mode (V) | gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps | -0.02027 | -0.1643 | 0.11 |
-| highest input common mode (V) | as above | 1.68 | 1.284 | error |
-| PSRR at DC (dB) | gain 100, chopping, 50 mV supply step | 135 | 118.7 | 128.5 |
-| PSRR at 1 kHz (dB) | 50 mV supply sine, output over the nominal gain | 79.6 | 78.92 | 73 |
-| CMRR at DC (dB) | 50 mV common-mode step | 119.8 | 120.8 | 116.1 |
-| CMRR at 1 kHz (dB) | 50 mV common-mode sine, output over the nominal gain | 64.38 | 65.72 | 56.74 |
-| power-up time (us) | gain 10, 10 us supply and clock ramp, to 0.1 % of the final output | 792.4 | 983.1 | 583 |
-| recovery from the top rail (us) | gain 10, 200 us overload, to 0.1 % of the final output | 1016 | 954.3 | 1006 |
-| recovery from the bottom rail (us) | as above | 1110 | 1178 | 969.6 |
-| offset with the clocks stopped (uV) | gain 100, phase 1 held, nominal devices | -0.1607 | -0.1306 | -0.0713 |
+| supply current (uA) | gain 100, chopping, mean over four whole chop periods | 20.34 | 14.28 | 27.42 |
+| lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01019 | 0.009369 | 0.01067 |
+| highest output (V) | as above | 1.753 | 1.578 | 1.926 |
+| lowest input common mode (V) | gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps | error | error | error |
+| highest input common mode (V) | as above | error | error | error |
+| PSRR at DC (dB) | gain 100, chopping, 50 mV supply step | 140.5 | 133.3 | 138.8 |
+| PSRR at 1 kHz (dB) | 50 mV supply sine, output over the nominal gain | 78.02 | 75.22 | 79.57 |
+| CMRR at DC (dB) | 50 mV common-mode step | 122.6 | 120.7 | 123.5 |
+| CMRR at 1 kHz (dB) | 50 mV common-mode sine, output over the nominal gain | 73.4 | 70.22 | 76.49 |
+| power-up time (us) | gain 10, 10 us supply and clock ramp, to 0.1 % of the final output | 769 | 928.4 | 564.9 |
+| recovery from the top rail (us) | gain 10, 200 us overload, to 0.1 % of the final output | 787.4 | 604.8 | 866.4 |
+| recovery from the bottom rail (us) | as above | 1119 | 1170 | 985.3 |
+| offset with the clocks stopped (uV) | gain 100, phase 1 held, nominal devices | -0.1562 | -0.1332 | -0.07736 |
 
 <!-- end of characterization table -->
 
-The supply row judges tt alone, and the table gives the other corners. The swing and common-mode ranges
-hold the choppers in phase 1 and ramp slowly in place of a DC sweep. The common-mode range ends
-where the offset moves by 100 uV or the open-loop gain falls below 100 dB. At fast_hot both
-limits still hold where the bench's ramp stops, 0.1 V below vdd, so that cell reads error and
-the upper edge is at least 1.88 V. The pair's tail source is already out of saturation well
-below these upper edges, so treat them as optimistic and keep the input near 0.3 V. The 1 kHz
-rejection figures refer the output to the input by the nominal gain of 100.
+The supply row judges tt alone, and the table gives the other corners. The swing and
+common-mode benches hold the choppers in phase 1 and ramp slowly in place of a DC sweep. Their
+common-mode edges are where the wideband path's offset moves by 100 uV or its open-loop gain
+falls below 100 dB with the choppers held, which is a check of the wideband path and not the
+chopping amplifier's range. The ramps run from 0.2 V below vss to 0.2 V above vdd, and at every
+corner both limits held over the whole ramp, so the two common-mode cells read error: the edges
+lie beyond the ramp's ends. The range while chopping is given below. The 1 kHz rejection
+figures refer the output to the input by the nominal gain of 100.
 
 ## The model
 
@@ -182,9 +262,11 @@ tests/cases/test_model.py shows a short Icarus run (`iverilog -g2012`).
 
 `make spectrum` (crisp_chop/spectrum.py) runs the model for one second in gain 100 at tt with a
 100 uV tone at 31 Hz and its noise on, and writes the plot and doc/spectrum.md. At mismatch
-sample 1 the model's 20 kHz ripple is 0.45 mV peak at the output, against 0.56 mV for the
-transistors' offset bench at the same sample, and its noise floor from 100 Hz to 300 Hz is
-133 nV/rtHz referred to the input, an estimate from .noise (doc/spectrum.md, 2026-12-23).
+sample 1 the model's 20 kHz ripple is 0.25 mV peak at the output, against 0.57 mV for the
+transistors' offset bench at the same sample, which also carries the drawn core's ripple on
+nominal devices (case L1 of doc/design_review.rst) that the model leaves out. Its noise floor
+from 100 Hz to 300 Hz is 140 nV/rtHz referred to the input, an estimate from .noise
+(doc/spectrum.md, 2026-12-23).
 
 ## Typical curves
 
@@ -208,12 +290,14 @@ input. The fold sinks of the gm stage dominate. doc/noise_and_ripple.md gives th
 These three plots are drawn by `make plots` (crisp_chop/plots.py) from the waveform and noise
 files of the sign-off run named above.
 
-![Input offset over 100 mismatch seeds at tt and slow_cold](offset_histogram.png)
+![Input offset over 100 mismatch seeds in four cases](offset_histogram.png)
 
-Over 100 mismatch seeds the offset has a mean of 0.38 uV and a sigma of 0.85 uV at tt, and a
-mean of 0.56 uV and a sigma of 1.13 uV at slow_cold. The worst seed reads 5.56 uV. The histogram
-and doc/offset_sweep.md are written by `make sweep` (corners/sweep.py) from `signoff sim` runs
-with chop_core extracted.
+Over 100 mismatch seeds (`make sweep`, the run that ended 2026-12-24, transistors with
+chop_core extracted) the offset has these means and sigmas: 0.80 and 1.26 uV at tt at 0.3 V,
+1.08 and 1.66 uV at slow_cold at 0.3 V, 1.08 and 1.46 uV at fast_hot at 0 V, and 1.00 and
+4.60 uV at slow_cold at vdd. The worst seed reads 16.0 uV, at slow_cold at vdd, where the
+chopped path's gain ratio is also lowest. The histogram and doc/offset_sweep.md are written by
+`make sweep` (corners/sweep.py) from `signoff sim` runs.
 
 ![chop_core layout](chop_core_layout.png)
 
@@ -224,22 +308,25 @@ The picture is drawn by `make layout-png` (layout/plot.py) from the GDS that
 
 | block | current (design) |
 |---|---|
-| bias | 1.4 uA |
-| input_stage | 3 uA |
+| bias, with the vsw reference | 2.0 uA |
+| input_stage: tail, summing branches and cascode bias | 5 uA |
 | output_stage | 5 uA |
 | gm_stage with its top loads and common-mode feedback | 4.4 uA |
 | integrator | 6 uA |
 
-The supply row measures 17.8 uA at tt while chopping.
+These are the design currents at 0.3 V input at tt. The supply row measures 20.3 uA there while
+chopping. With the input at vdd each stage adds a tracking diode and two tracking sources, which
+feed the NMOS pair through its tail copy, about 6 uA in the input stage and 5 uA in the gm stage
+by design; the table above gives the measured supply.
 
 ## Area
 
-chop_core is drawn and measures 107 um by 95.6 um, 10,229 um2, from its own sign-off
-(`signoff run signoff/chop_core.toml`). The other blocks are not drawn. The sum of their device
-areas (W times L of every transistor, resistor and capacitor, without spacing or wiring) is
-51,476 um2, of which the MIM capacitors Cc, Cint and Cmatch are 47,158 um2. That sum is an
-estimate from the schematics by `python3 -m crisp_chop.area`, so expect the drawn amplifier to
-be somewhat larger than 61,700 um2. Neither figure is a specification limit.
+chop_core is drawn and measures 126.6 um by 117.2 um, 14,838 um2, from its own sign-off
+(`signoff run signoff/chop_core.toml`, 2026-12-23). The other blocks are not drawn. The sum of
+their device areas (W times L of every transistor, resistor and capacitor, without spacing or
+wiring) is 52,037 um2, of which the MIM capacitors Cc, Cint and Cmatch are 47,158 um2. That sum
+is an estimate from the schematics by `python3 -m crisp_chop.area`, so expect the drawn amplifier
+to be somewhat larger than 66,900 um2. Neither figure is a specification limit.
 
 ## Known limitations
 
@@ -253,9 +340,16 @@ figures rest on.
   model bench's parameters of the sign-off run, chop_core extracted), which is a differential
   input of about 40 mV, so a large step slews the integrator for a moment. The
   model carries this clip.
+- The folded input stage can source into n1 only its summing branch current, 0.5 uA at tt, and
+  sink its whole tail, so a large step slews the Miller loop faster in one direction. The
+  settling rows hold at 0 V, 0.3 V and vdd input at every corner.
+- The offset depends on the spacing of phi1's and phi2's falling edges through the gm stage's own
+  offset (see Clocking it). The ripple-reduction loop that nulls that offset is not yet built.
+- The supply exceeds the specification's 26 uA at tt with the input above the hand-over (28.7 uA
+  at vdd). The specification's supply row binds at 0.3 V.
 - ngspice drops res_xhigh_po's temperature coefficient, so the gm stage's degeneration does not
   drift in simulation as it will in silicon.
 - With the choppers swapping Cp, the chopped path's low-frequency gain over the wideband path
-  is about 3,000 in the model (predicted_gain_ratio of the model bench in the sign-off run, from
-  extracted block figures), against about 10,500 with the choppers frozen (the gain_ratio row,
-  transistors), because 1 / (2 fchop Cp) then limits R3.
+  is about 2,600 in the model (predicted_gain_ratio of the model bench in the sign-off run, from
+  extracted block figures), against about 7,500 with the choppers frozen (the gain_ratio row,
+  transistors), because 1 / (2 fchop Cp) on each side then limits R3.

@@ -237,9 +237,91 @@ common-mode edge at slow_cold moves by about 15 mV between ramp rates of 1 and 0
 extracted), which doc/characterization.md states. At fast_hot the common-mode limits still hold where the ramp
 stops, 0.1 V below vdd, because a starved pair's source rises a few tens of uV above vdd there
 and the rail check refuses any point above vdd. That cell stays an error in
-doc/characterization.md; its bound is quoted in the datasheet.
+doc/characterization.md; its bound is quoted in the datasheet. With the rail-to-rail input the
+rail check allows 0.1 V beyond the rails and the ramps run 0.2 V past both rails; the limits then
+held over the whole ramp at every corner (`make characterize` of 2026-12-24), so every
+common-mode cell reads as an error that names the end of the ramp.
 
 ## Spectrum run refused by signoff sim
 
 `make spectrum` first asked `signoff sim` for one mismatch sample, which it refuses (it draws
 none or two or more). The script now asks for at least two and reads sample 1.
+
+## Rail-to-rail input: switch reference from a local diode
+
+The first current switches took their gate from the input stage's own PMOS cascode bias, a
+strong-inversion diode whose level moved from vdd - 0.83 V at slow_cold to vdd - 0.53 V at
+fast_hot. At slow_cold the switch then took part of the tail with the input at 0 V, and the
+hand-over point moved by 0.3 V over the corners (loop bench in a scratch copy, schematic,
+common mode swept from 0 V to vdd). The switches now share one reference from the bias block,
+vsw, a unit PMOS diode under a 450 kohm res_high_po from vdd. Each switch has the diode's current
+density at half its tail, so the tail splits evenly when the tail node sits about 0.25 V below
+vdd at every corner, whatever the PMOS threshold.
+
+## Rail-to-rail input: offset at 0 V following the gm stage's own offset
+
+With the first complementary stages the offset at 0 V input at fast_hot read up to 18.9 uV over
+ten seeds, against 2.4 uV at 0.3 V, and it grew with each seed's ripple, that is with the gm
+stage's own offset (`signoff sim signoff/crisp_chop.toml offset --corner fast_hot --samples 10
+--at common=0`, scratch copy, schematic). At 0 V the gm stage's PMOS pair had only 0.15 V
+between its source and the fold node, which the sinks hold near 0.43 V at fast_hot because they
+run deep in strong inversion. Three attempts were run in scratch copies:
+
+| attempt | change | pair's Vsd at 0 V, fast_hot | worst offset of ten seeds | noise estimate at tt |
+|---|---|---|---|---|
+| 1 | NMOS cascodes W=1 | 0.25 V | 2.5 uV (three seeds) | not run; gm3 R3 fell to 1169 at 1.62 V input at fast_hot |
+| 2 | pair W=80 L=16, same area | 0.23 V | 7.9 uV | 144.7 nV/rtHz, 11 % over |
+| 3 | pair W=113 L=11.3 and NMOS cascodes W=4 | 0.22 V | 6.1 uV | 135.2 nV/rtHz, 4 % over |
+
+The design carries attempt 3. The longer pair runs in moderate inversion, whose higher Vsg lifts
+its sources, and the narrower cascodes lower the fold nodes by about 30 mV, which keeps the
+sinks saturated at slow_cold. The noise figures are schematic runs of the noise bench against
+129.9 nV/rtHz for the first complementary stage in the same kind of run.
+
+## Rail-to-rail input: drawn core short of gm3 R3 at vdd
+
+The first gm stage fed the whole switched current to each top node, so that the sinks would
+carry the same current at every common mode. With the input at vdd the NMOS cascodes then carry
+1.7 uA instead of 0.22 uA, their Vgs rises and the fold nodes fall to 0.31 V at fast_hot, where
+the sinks need 0.35 V. The schematic still read gm3 R3 = 2343 there, but the drawn core, whose
+cascodes are W = 1 fingers, read 982 and a gain ratio of 1166 (loop bench at fast_hot, input at
+vdd, chop_core extracted). Feeding half the switched current into the fold nodes kept the
+cascodes' current constant, but it left the top nodes so low that the NMOS pair lost its Vds at
+fast_hot and the top sources lost theirs at slow_cold, where the chopped path stopped (gm3 R3
+near zero above 0.9 V input; scratch copy, schematic). The top sources now carry three quarters
+of the switched current, so the cascodes carry a quarter more at vdd and the common-mode loop
+absorbs the rest in the sinks. The drawn core reads gm3 R3 of 2245 to 2373 and a gain ratio of
+2651 to 2904 with the input at vdd over the three corners (loop bench, chop_core extracted,
+before the sign-off run).
+
+## Rail-to-rail input: summing branches starved at vdd
+
+The fresh review of the new netlists found the input stage's summing branches carrying 75 nA at
+slow_cold with the input at vdd, where mismatch cut them off on some seeds and the held-phase
+UGF fell to 10 kHz. The tracking sources had 0.22 V across them against 0.81 V on their diode,
+so they delivered 0.74 uA of the 1.0 uA that their NMOS device drew. They now carry three
+quarters of the switched current from a device three times wider at the same density, and the
+PMOS cascode bias sits about 50 mV lower, so each branch keeps 0.39 uA there
+(loop bench with the cascodes' currents printed, scratch copy, schematic). With the NMOS pair's
+signal no longer shared with the top sources, gm1 at vdd rose 24 % over its 0.3 V value at tt,
+because the lvt NMOS pair has the higher gm/Id. The NMOS tail now copies 0.8 of the switched
+current, and UGF stays within -3 % and +7 % of its 0.3 V value from 0 V to vdd at every corner
+(same runs).
+
+## Rail-to-rail input: model block sweeps at slow_cold
+
+The first sign-off run of the complementary stages gave no model_settling figure at slow_cold,
+because the wideband and chopped block decks' DC sweeps of the differential input fell over to
+the transient fallback on 5 and 6 points, which the model bench refuses (`signoff run
+signoff/crisp_chop.toml`, 2026-12-23). Past a few tens of mV the folded input stage's output
+cascode cuts off, so its fold node floats on the pair's triode edge, and Newton's method found no
+path there from the point before. Finer steps made it worse: at 10 mV the wideband deck fell over
+on all 31 points and ran for 6.5 minutes (scratch run of the generated deck). Both decks now ramp
+the input over 1 ms with the nodes held and read the end of the ramp. The wideband deck then runs
+in 4 s with no fallback and reads i1_max = 1.18 uA at slow_cold, and the model settles within
+3.1 %, 0.7 % and 2.9 % of the transistors at slow_cold, tt and fast_hot (`signoff sim
+signoff/crisp_chop.toml model` at each corner, chop_core extracted).
+
+The same cut-off limits the input stage's output current in one direction to the branch current,
+0.5 uA at tt, against the whole tail in the other. The model's tanh clip is symmetric and takes
+the mean of the two limits as i1_max.

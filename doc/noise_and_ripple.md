@@ -11,18 +11,22 @@ The estimate is the chopped path's .noise density at 20 kHz with the choppers he
 referred to the input, with the degeneration resistors' 4kTR added by hand because ngspice gives
 res_xhigh_po no thermal noise (`benches/noise.sp`, `crisp_chop.noise`). The table gives each
 device's share at tt from `signoff sim signoff/crisp_chop.toml noise --corner tt --schematic`
-(schematic, every device of chop_in, gm_stage and chop_out in the sum). The same run reads
-129 nV/rtHz in all, 125 nV/rtHz from the devices and 35 nV/rtHz added for the two degeneration
-bodies. slow_cold reads 135 nV/rtHz and fast_hot 119 nV/rtHz in the same kind of run.
+(schematic, every device of chop_in, gm_stage and chop_out in the sum, 2026-12-23, with the
+complementary gm stage). The same run reads 135.2 nV/rtHz in all, 130.6 nV/rtHz from the devices
+and 34.9 nV/rtHz added for the two PMOS-side degeneration bodies. With the input at 0.3 V the
+NMOS pair, its degeneration and the tracking sources carry no current, so they add nothing. The
+sign-off run with chop_core extracted reads 121.5 to 130.3 nV/rtHz over the three corners,
+within 5 % of the 124 nV/rtHz at tt and 127 nV/rtHz at slow_cold of the design before the
+rail-to-rail input.
 
 | device | referred to the input (nV/rtHz) | share of the device power |
 |---|---|---|
-| fold sinks xsinkp, xsinkn | 66 and 68 | 58 % |
-| common-mode diode xcmdiode | 42 | 11 % |
-| chop_out NMOS switches in phase 1 | 28 and 30 | 11 % |
-| common-mode sense and reference pairs | 18 each | 8 % |
-| input pair xpairp, xpairn | 21 each | 6 % |
-| PMOS top loads xloadp, xloadn | 14 and 15 | 3 % |
+| fold sinks xsinkp, xsinkn | 69 and 71 | 57 % |
+| common-mode diode xcmdiode | 44 | 11 % |
+| chop_out NMOS switches in phase 1 | 30 and 31 | 11 % |
+| common-mode sense and reference pairs | 19 each | 8 % |
+| PMOS pair xpairp, xpairn | 23 each | 6 % |
+| PMOS top loads xloadp, xloadn | 15 and 16 | 3 % |
 | everything else | | 3 % |
 
 The fold sinks set the figure. Each sink carries half the pair's current plus a top load's, and
@@ -62,9 +66,12 @@ project that held each change).
 | 3 | 2, and each sink as two W=9 L=20 in series | 3.36 | 1.13 | 1.25 |
 | 4 | 2, and the pair W=160 L=8 | 2.26 | 0.77 | 1.32 |
 
-The design carries attempt 4. Its remaining Vos3 is shared between the pair, the sinks and the
-top loads, so a further halving of the ripple would take four times the area of all three. The
-sign-off run judges the ripple at every corner and seed, and fast_hot, where UGF and fz are
-highest, reads the worst figure. A ripple under 2 mV on every seed would need either that area or
-a ripple-reduction loop that senses the chopped ripple at the integrator and nulls Vos3, which
-is a block of its own and is not built.
+The design carried attempt 4 until the rail-to-rail input, which made the pair W=113 L=11.3 for
+its headroom at 0 V input (note *Rail-to-rail input: offset at 0 V following the gm stage's own
+offset* in doc/design_notes.md). The sign-off run of 2026-12-23 with chop_core extracted reads a
+worst ripple of 3.46 mV over the 30 seeds at 0.3 V. Its remaining Vos3 is shared between the
+pair, the sinks and the top loads, so a further halving of the ripple would take four times the
+area of all three. The sign-off run judges the ripple at every corner and seed, and fast_hot,
+where UGF and fz are highest, reads the worst figure. A ripple under 2 mV on every seed would
+need either that area or a ripple-reduction loop that senses the chopped ripple at the
+integrator and nulls Vos3, which is a block of its own and is not built.
