@@ -4,13 +4,31 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crisp_chop.toml"
-SUPPLY = {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
 STEP = 0.1
 LIMIT_UV = 30.0
 LINE = re.compile(r"^(offset|loop) (\w+) ([^:]*): (.*)$")
+
+
+def supplies(config=CONFIG, root=ROOT):
+    """Each corner's vdd, from the configuration and the limits file it includes."""
+    with open(root / config, "rb") as file:
+        project = tomllib.load(file)
+    parts = [project]
+    if "include" in project:
+        with open(root / project["include"], "rb") as file:
+            parts.insert(0, tomllib.load(file))
+    found = {corner["name"]: float(corner["vdd"]) for part in parts for corner in part.get("corner", [])}
+    if not found:
+        raise ValueError(f"{config} and its include name no corner")
+    return found
+
+
+SUPPLY = supplies()
 
 
 def points(vdd):

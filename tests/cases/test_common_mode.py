@@ -60,3 +60,7 @@ def test_printed_lines_are_read_by_common_mode():
     assert results["vdd"]["offset_uv"] == 0.6
     assert "error" in results[0.2]
     assert common_mode.parse(text, "loop") == {0.1: {"ugf_khz": 250.0}}
+
+
+def test_supplies_come_from_the_corners_of_the_configuration():
+    assert common_mode.supplies() == {"tt": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
