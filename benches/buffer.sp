@@ -18,16 +18,11 @@ xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 
 .control
 set num_threads=1
+set rail_core = xdut.xcore
 
 * Check the operating point, then reset before every analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 * Report the output level

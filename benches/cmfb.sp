@@ -42,16 +42,11 @@ iinject 0 nload dc 0 ac 0
 
 .control
 set num_threads=1
+set rail_core = xcore
 
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-let tail = v(xcore.tail)
-let sourcep = v(xcore.sourcep)
-let sourcen = v(xcore.sourcen)
-let ntail = v(xcore.ntail)
-let nsourcep = v(xcore.nsourcep)
-let nsourcen = v(xcore.nsourcen)
 .include rail_check.sp
 
 let common_mode = (v(stagep) + v(stagen))/2

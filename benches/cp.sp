@@ -36,16 +36,11 @@ iproben stagen 0 dc 0 ac 1
 
 .control
 set num_threads=1
+set rail_core = xcore
 
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-let tail = v(xcore.tail)
-let sourcep = v(xcore.sourcep)
-let sourcen = v(xcore.sourcen)
-let ntail = v(xcore.ntail)
-let nsourcep = v(xcore.nsourcep)
-let nsourcen = v(xcore.nsourcen)
 .include rail_check.sp
 echo "stage_v = $&v(stagep)"
 

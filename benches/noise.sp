@@ -27,16 +27,11 @@ xcopy copy 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=24.8
 
 .control
 set num_threads=1
+set rail_core = xdut.xcore
 
 * Check the operating point, then reset before the analysis,
 * because an operating point solved from an earlier one can land on a false solution
 op
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 option numdgt=12

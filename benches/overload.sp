@@ -21,14 +21,9 @@ xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 
 .control
 set num_threads=1
+set rail_core = xdut.xcore
 save v(phi1) v(sig) v(out) v(xdut.xcore.tail) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(xdut.xcore.ntail) v(xdut.xcore.nsourcep) v(xdut.xcore.nsourcen) v(vdd)
 tran 20n 4.7m
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 * Write the waveform for the recoveries

@@ -31,14 +31,9 @@ xdut inp inn out up1 up1b up2 up2b supply 0 crisp_chop
 
 .control
 set num_threads=1
+set rail_core = xdut.xcore
 save v(clk1) v(supply) v(out) v(xdut.xcore.tail) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(xdut.xcore.ntail) v(xdut.xcore.nsourcep) v(xdut.xcore.nsourcen) v(vdd)
 tran 20n 2.5m
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 * Write the waveform for the settling

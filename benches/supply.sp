@@ -18,18 +18,13 @@ xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
 
 .control
 set num_threads=1
+set rail_core = xdut.xcore
 
 * Keep only what the figures and the checks need
 save i(vdd) v(xdut.xcore.tail) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(xdut.xcore.ntail) v(xdut.xcore.nsourcep) v(xdut.xcore.nsourcen) v(vdd)
 tran 20n 300u
 
 * Refuse a false operating point
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include rail_check.sp
 
 * Average over the last four whole chop periods

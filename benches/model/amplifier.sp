@@ -32,15 +32,10 @@ xprobe_ref probe_ref 0 midref gain=10 common=0.3
 
 .control
 set num_threads=1
+set rail_core = xdut.xcore
 
 * Check the operating point
 op
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 
 * Report the levels that the held decks start from

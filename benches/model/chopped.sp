@@ -3,15 +3,10 @@ crisp-chop model, chopped path and integrator with their nodes held, choppers fr
 
 .control
 set num_threads=1
+set rail_core = xdut.xcore
 
 * Check the held operating point
 op
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let held_current = vecmax(abs(i(vhold_n1))) + vecmax(abs(i(vhold_integrator))) + vecmax(abs(i(vhold_intp))) + vecmax(abs(i(vhold_intn)))
 print held_current
@@ -74,12 +69,6 @@ alter vhold_intn dc = $&level
 alter @vdiff[pwl] = [ 0 0 1m 0.1 1.2m 0.1 ]
 tran 10u 1.2m
 set rising = $curplot
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 reset
 let level = ({$held}.v(xdut.intp) + {$held}.v(xdut.intn))/2
@@ -87,12 +76,6 @@ alter vhold_intp dc = $&level
 alter vhold_intn dc = $&level
 alter @vdiff[pwl] = [ 0 0 1m -0.1 1.2m -0.1 ]
 tran 10u 1.2m
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let rising_current = ({$rising}.vhold_intn#branch - {$rising}.vhold_intp#branch)/2
 let falling_current = (vhold_intn#branch - vhold_intp#branch)/2

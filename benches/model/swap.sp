@@ -29,15 +29,10 @@ vlevel int 0 {(intp_v + intn_v)/2}
 
 .control
 set num_threads=1
+set rail_core = xcore
 
 * Check the operating point
 op
-let tail = v(xcore.tail)
-let sourcep = v(xcore.sourcep)
-let sourcen = v(xcore.sourcen)
-let ntail = v(xcore.ntail)
-let nsourcep = v(xcore.nsourcep)
-let nsourcen = v(xcore.nsourcen)
 .include ../rail_check.sp
 
 * Read the capacitance at 100 kHz and the resistance at 10 Hz

@@ -3,15 +3,10 @@ crisp-chop model, wideband path with its nodes held, choppers frozen in phase 1
 
 .control
 set num_threads=1
+set rail_core = xdut.xcore
 
 * Check the held operating point against the closed loop
 op
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let held_current = vecmax(abs(i(vhold_n1))) + vecmax(abs(i(vhold_integrator))) + vecmax(abs(i(vhold_intp))) + vecmax(abs(i(vhold_intn)))
 print held_current
@@ -76,24 +71,12 @@ alter vhold_integrator dc = $&n1_level
 alter @vdiff[pwl] = [ 0 0 1m 0.3 1.2m 0.3 ]
 tran 10u 1.2m
 set rising = $curplot
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 reset
 let n1_level = {$held}.v(xdut.n1)
 alter vhold_integrator dc = $&n1_level
 alter @vdiff[pwl] = [ 0 0 1m -0.3 1.2m -0.3 ]
 tran 10u 1.2m
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let i1_max = (vhold_n1#branch[length(vhold_n1#branch) - 1] - {$rising}.vhold_n1#branch[length({$rising}.vhold_n1#branch) - 1])/2
 let vos1 = -{$rising}.vhold_n1#branch[0]/{$input}.gm1 - ({$rising}.v(inp)[0] - {$rising}.v(inn)[0])
@@ -104,12 +87,6 @@ print vos1
 reset
 alter vhold_n1 dc = 0
 op
-let tail = v(xdut.xcore.tail)
-let sourcep = v(xdut.xcore.sourcep)
-let sourcen = v(xdut.xcore.sourcen)
-let ntail = v(xdut.xcore.ntail)
-let nsourcep = v(xdut.xcore.nsourcep)
-let nsourcen = v(xdut.xcore.nsourcen)
 .include ../rail_check.sp
 let i2_max = i(vhold_out)
 print i2_max
