@@ -7,6 +7,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import bench_settings
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crisp_chop.toml"
 STEP = 0.1
@@ -140,10 +142,10 @@ def main(argv=None):
         vdd = SUPPLY[corner]
         commons = ",".join(str(common) for common in points(vdd))
         sweeps = (
-            ("offset", "low", {"common": commons, "below_vdd": -1, "skew": 0}),
-            ("offset", "top", {"common": 0.3, "below_vdd": 0, "skew": 0}),
-            ("loop", "low", {"phase": 1, "vdd": vdd, "common": commons, "below_vdd": -1}),
-            ("loop", "top", {"phase": 1, "vdd": vdd, "common": 0.3, "below_vdd": 0}),
+            ("offset", "low", bench_settings.settings("offset", common=commons)),
+            ("offset", "top", bench_settings.settings("offset", below_vdd=0)),
+            ("loop", "low", bench_settings.settings("loop", phase=1, vdd=vdd, common=commons)),
+            ("loop", "top", bench_settings.settings("loop", phase=1, vdd=vdd, below_vdd=0)),
         )
         rows = {}
         for bench, part, settings in sweeps:

@@ -7,6 +7,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import bench_settings
+
 CONFIG = "corners/crossings.toml"
 CORNERS = ("slow_hot", "fast_hot_low", "slow_passives_low", "fast_passives_high")
 BENCHES = (
@@ -32,15 +34,6 @@ FIGURES = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
 
 
-# Settings given to every run of these benches, so that signoff sim adds no other row's settings
-DEFAULTS = {
-    "offset": {"common": "0.3", "below_vdd": "-1", "skew": "0"},
-    "supply": {"common": "0.3", "below_vdd": "-1", "skew": "0"},
-    "settle": {"common": "0.3", "below_vdd": "-1", "skew": "0"},
-    "loop": {"common": "0.3", "below_vdd": "-1"},
-}
-
-
 def run(bench, at, corner, out, reuse):
     """Run one bench once at one corner, nominal devices, or read an earlier run."""
     printed = out / "printed.txt"
@@ -48,8 +41,7 @@ def run(bench, at, corner, out, reuse):
         code, _, text = printed.read_text().partition("\n")
         return int(code), text
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "--samples", "0"]
-    settings = dict(DEFAULTS.get(bench, {}))
-    settings.update(setting.split("=", 1) for setting in (at or "").split())
+    settings = bench_settings.settings(bench, **dict(setting.split("=", 1) for setting in (at or "").split()))
     for name, value in settings.items():
         command += ["--at", f"{name}={value}"]
     result = subprocess.run(command, capture_output=True, text=True)

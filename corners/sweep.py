@@ -8,10 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
+import bench_settings
+
 CONFIG = "signoff/crisp_chop.toml"
 FIGURE = re.compile(r"^(offset_signed_uv|ripple_mvpp) = (\S+)$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
-DEFAULTS = {"common": "0.3", "below_vdd": "-1", "skew": "0"}
+DEFAULTS = bench_settings.DEFAULTS["offset"]
 
 
 def parse_case(text):

@@ -1,10 +1,14 @@
 """Common-mode range from offsets at each input common mode."""
 
 import importlib.util
+import sys
 
 import pytest
 
 from conftest import ROOT
+
+# The scripts in corners/ import their shared module from beside them
+sys.path.insert(0, str(ROOT / "corners"))
 
 spec = importlib.util.spec_from_file_location("common_mode", ROOT / "corners" / "common_mode.py")
 common_mode = importlib.util.module_from_spec(spec)
