@@ -282,8 +282,9 @@ Cases run on the earlier design
        50 kohm; the offset rows at 0 V and at vdd.
    * - D4
      - Minor. benches/rail_check.sp read only sourcep and sourcen, and only at t = 0.
-     - Every bench sets the tail, both source nodes and the three NMOS-side nodes as whole
-       vectors, and the check refuses any point more than 0.1 V outside the rails over the run.
+     - The check reads the tail, both source nodes and the three NMOS-side nodes of the gm stage
+       that the bench names, as whole vectors, and refuses any point more than 0.1 V outside the
+       rails over the run, or a node that it cannot read.
      - Every bench that holds the gm stage.
    * - D5
      - Minor. The loop bench drives inn from a source, so the output never drives the input pairs'

@@ -106,9 +106,10 @@ doc/spectrum.png.
 benches/CAVEATS.md lists the simulator's and the models' caveats. The benches share
 benches/common.sp (the supply source, the input common mode `input_common` and the mid-supply
 reference, `midref`) and benches/rail_check.sp, which a deck includes in its control section
-after setting `tail`, `sourcep`, `sourcen`, `ntail`, `nsourcep` and `nsourcen` to the gm stage's
-degenerated nodes (whole vectors in a transient, so the check covers the run), to refuse a false
-operating point. The buffer bench (benches/buffer.sp) closes the amplifier as a unity-gain
+after each analysis, to refuse a false operating point. The deck names the gm stage's instance
+once with `set rail_core = xdut.xcore` (or `xcore`), and the check reads its tail, pair sources,
+NMOS tail and NMOS pair sources (whole vectors in a transient, so it covers the run). It prints
+an error when the deck names no instance or a node cannot be read. The buffer bench (benches/buffer.sp) closes the amplifier as a unity-gain
 buffer, the output driving inn and both input pairs' gates, and reads the loop's phase margin.
 
 The datasheet benches that no row judges (swing, cmrange, rejection, powerup, overload,
