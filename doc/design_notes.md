@@ -325,3 +325,15 @@ signoff/crisp_chop.toml model` at each corner, chop_core extracted).
 The same cut-off limits the input stage's output current in one direction to the branch current,
 0.5 uA at tt, against the whole tail in the other. The model's tanh clip is symmetric and takes
 the mean of the two limits as i1_max.
+
+## Rail check copied into every deck
+
+With the NMOS pairs the rail check's inputs grew from two nodes to six, and each of the twenty
+decks that include benches/rail_check.sp set all six itself, 30 copies of the same six lines,
+which a rename in gm_stage would have to find in every one. The check had no test of its own for
+a node that a deck failed to read. The check now reads the six nodes itself from the instance
+path that the deck names once (`set rail_core = xdut.xcore`), and prints an error when the deck
+names no instance or a node cannot be read. Scratch runs of the cp bench's generated deck at tt
+printed each error, with the path removed and with a wrong path, and gave the unchanged
+cp_ff = 37.76 fF with the right one; `signoff sim` of the offset, cp, cmfb and model benches at
+tt (2026-12-24, chop_core extracted) gave the figures of the sign-off run.
