@@ -336,4 +336,5 @@ path that the deck names once (`set rail_core = xdut.xcore`), and prints an erro
 names no instance or a node cannot be read. Scratch runs of the cp bench's generated deck at tt
 printed each error, with the path removed and with a wrong path, and gave the unchanged
 cp_ff = 37.76 fF with the right one; `signoff sim` of the offset, cp, cmfb and model benches at
-tt (2026-12-24, chop_core extracted) gave the figures of the sign-off run.
+tt (2026-12-24, chop_core extracted) gave the tt figures of the sign-off run for cp, cmfb_pm and
+model_settling (37.8 fF, 93.9 deg, 0.731 %), and 0.42 uV of offset on nominal devices.
