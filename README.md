@@ -193,7 +193,7 @@ Both commands first install the Python packages of requirements.txt into a local
 .venv, and every make target runs Python from there. `.ci/run` installs the Debian packages
 that it uses (make, patch, python3-venv, iverilog), builds the same environment with
 `make venv`, runs `make test`, draws chop_core and runs both sign-off configurations. On a clean
-clone with an empty HOME on eight cores it took 23 min 21 s of wall time and ended SIGNOFF PASS
+clone with an empty HOME on eight cores it took 25 min 4 s of wall time and ended SIGNOFF PASS
 for both configurations (2026-12-24).
 
 Every bench target first draws chop_core with Magic (`make layout`), because the benches
