@@ -33,7 +33,7 @@ sets.
 - At slow_cold the offset and settle benches find their starting operating point only through
   ngspice's transient fallback, after gmin and source stepping fail; signoff notes this for both
   benches. In the CI run of 2026-12-24 (`.ci/run` on a clean clone) it held for 23 runs, all at
-  slow_cold: every offset run at 0.3 V, 0 V and vdd with its seeds except seeds 5 and 6 at vdd, and
-  the three settle runs. The offset bench reads its figures from 1 ms to 2 ms and the settle bench
+  slow_cold: the offset bench's ten seeds at 0.3 V (not its nominal run), its nominal run at 0 V,
+  its nominal run and eight of ten seeds at vdd, and the settle bench at 0.3 V, 0 V and vdd. The offset bench reads its figures from 1 ms to 2 ms and the settle bench
   steps at 400 us, each after the loop has run from that start, and the rail check covers the
   whole run; the starting point itself is not a figure. Its cause is not yet found.
