@@ -22,12 +22,12 @@ xpairn foldn gaten sourcen vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=11.3 ad=32.77
 
 * Steer the tail to the NMOS pair near vdd
 xswitch steer vsw tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=4 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ same current density at half the tail as the vsw diode, so the tail splits evenly when it sits 0.25 V below vdd
-xsteer steer steer vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes the switched current
-xntail ntail steer vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ NMOS tail, one to one, wide for a low Vds under the degeneration
-xtrackn ptrack steer vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the switched current into the tracking diode
-xtrackd ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tracking diode
-xtrackp topp ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times the diode, 0.75 of the NMOS tail. Its device draws half, so the cascodes carry a quarter more at vdd in. The whole tail would put 1.7 uA through the NMOS cascodes and their fold node into the sinks' triode edge at fast_hot
-xtrackm topn ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches xtrackp
+xsteer steer steer vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ takes the switched current, in the 2 um fingers of the NMOS tail and the tracking branch, so that both copy it by finger count
+xntail ntail steer vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ NMOS tail at 0.75 of the switched current, which holds fz at vdd within 10 % of its 0 V value and keeps the current drawn afresh from vdd small
+xtrackn ptrack steer vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a sixth of the switched current into the tracking diode
+xtrackd ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tracking diode at its copies' current density
+xtrackp topp ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 2.6 times the diode, 0.41 of the switched current against the 0.39 that its NMOS device draws, so the cascodes carry the load's current and a small margin at vdd in (0.12 uA at slow_cold, 0.43 uA at fast_hot). Long for output resistance, and wide enough to stay saturated with 0.26 V across it at slow_cold
+xtrackm topn ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ matches xtrackp
 
 * NMOS degeneration
 xndegp nsourcep ntail vss sky130_fd_pr__res_xhigh_po w=1.41 l=24.8 $ as xdegp, so gm3 matches the PMOS side's
@@ -48,8 +48,8 @@ xncascn outp vcn foldn vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * PMOS cascoded loads
 xloadp topp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a bias unit, about 0.22 uA, long for matching because its current error is referred to the input through the degenerated gm3
 xloadn topn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xloadp
-xpcascp outn vcp topp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low Vsg under vcp
-xpcascn outp vcp topn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xpcascp
+xpcascp outn vcp topp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ narrow and long, so that its Vsg lifts the top node and leaves the NMOS pair 0.17 V at vdd in at ff, 1.62 V, 85 C, while the loads keep 0.26 V at slow_cold
+xpcascn outp vcp topn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xpcascp
 
 * Common-mode feedback
 xcmtaila cmtaila pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit

@@ -12,10 +12,10 @@ xinn foldl inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=4 ad=58 as=58 pd=400
 xswitch steer vsw tail vdd sky130_fd_pr__pfet_01v8_lvt w=6.25 l=4 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ same current density at half the tail as the vsw diode, so the tail splits evenly when it sits 0.25 V below vdd
 xsteer steer steer vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes the switched current
 xntail ntail steer vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ NMOS tail at 0.8 of the switched current, because the NMOS pair has the higher gm/Id; this holds gm1 within 7 % from 0 V to vdd
-xtrackn ptrack steer vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the switched current into the tracking diode
-xtrackd ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tracking diode
-xtrackl topl ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three times the diode, 0.75 of the switched current against the 0.4 its NMOS device draws, so each branch keeps 0.3 uA at vdd in, where this source has only 0.2 V at slow_cold; wide for a low Vdsat
-xtrackr topr ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xtrackl
+xtrackn ptrack steer vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so that it copies 0.073 of the switched current within 3 % at every corner
+xtrackd ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tracking diode
+xtrackl topl ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.5 l=4 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ 7.25 times the diode, 0.41 of the switched current against the 0.42 that its NMOS device draws, so each branch keeps 0.43 uA at tt and 0.25 uA at slow_cold at vdd in. Wide for a low Vdsat with 0.2 V across it at slow_cold
+xtrackr topr ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.5 l=4 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ matches xtrackl
 
 * NMOS pair, folded into the top sources
 xninp topr inp ntail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low Vt and weak inversion, so it conducts from about 0.65 V at slow_cold, under where the PMOS pair stops
