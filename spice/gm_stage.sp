@@ -23,15 +23,15 @@ xpairn foldn gaten sourcen vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=11.3 ad=32.77
 * Steer the tail to the NMOS pair near vdd
 xswitch steer vsw tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=4 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ same current density at half the tail as the vsw diode, so the tail splits evenly when it sits 0.25 V below vdd
 xsteer steer steer vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ takes the switched current, in the 2 um fingers of the NMOS tail and the tracking branch, so that both copy it by finger count
-xntail ntail steer vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ NMOS tail at 0.75 of the switched current, which holds fz at vdd within 10 % of its 0 V value and keeps the current drawn afresh from vdd small
+xntail ntail steer vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ NMOS tail at 0.75 of the switched current, to keep the current drawn afresh from vdd small. The shorter NMOS degeneration restores gm3
 xtrackn ptrack steer vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a sixth of the switched current into the tracking diode
 xtrackd ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tracking diode at its copies' current density
 xtrackp topp ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 2.6 times the diode, 0.41 of the switched current against the 0.39 that its NMOS device draws, so the cascodes carry the load's current and a small margin at vdd in (0.12 uA at slow_cold, 0.43 uA at fast_hot). Long for output resistance, and wide enough to stay saturated with 0.26 V across it at slow_cold
 xtrackm topn ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ matches xtrackp
 
 * NMOS degeneration
-xndegp nsourcep ntail vss sky130_fd_pr__res_xhigh_po w=1.41 l=24.8 $ as xdegp, so gm3 matches the PMOS side's
-xndegn nsourcen ntail vss sky130_fd_pr__res_xhigh_po w=1.41 l=24.8 $ matches xndegp
+xndegp nsourcep ntail vss sky130_fd_pr__res_xhigh_po w=1.41 l=18.6 $ about 27 kohm, shorter than xdegp so that the NMOS pair on 0.75 of the tail keeps the gm3 it had on the whole tail with 36 kohm, which holds fz at vdd near 960 Hz at slow_cold for the settling tail
+xndegn nsourcen ntail vss sky130_fd_pr__res_xhigh_po w=1.41 l=18.6 $ matches xndegp
 
 * NMOS pair, folded into the top loads
 xnpairp topp gatep nsourcep vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low Vt and weak inversion, so it conducts from about 0.7 V at slow_cold, under where the PMOS pair stops
