@@ -30,7 +30,7 @@ xtrackp topp ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54
 xtrackm topn ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ matches xtrackp
 
 * NMOS degeneration
-xndegp nsourcep ntail vss sky130_fd_pr__res_xhigh_po w=1.41 l=18.6 $ about 27 kohm, shorter than xdegp so that the NMOS pair on 0.75 of the tail keeps the gm3 it had on the whole tail with 36 kohm, which holds fz at vdd near 960 Hz at slow_cold for the settling tail
+xndegp nsourcep ntail vss sky130_fd_pr__res_xhigh_po w=1.41 l=18.6 $ about 27 kohm, shorter than xdegp because the NMOS pair runs on 0.75 of the tail. It holds fz at vdd near 960 Hz at slow_cold, which sets the settling tail there
 xndegn nsourcen ntail vss sky130_fd_pr__res_xhigh_po w=1.41 l=18.6 $ matches xndegp
 
 * NMOS pair, folded into the top loads
