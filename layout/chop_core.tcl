@@ -271,7 +271,7 @@ set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
 # Floorplan, mirrored about x = 0
 set edge 60.8
 set trunk 62.8
-set top 117.2
+set top 119.2
 set pb 3.5
 set pc 12.0
 set nc 19.8
@@ -286,8 +286,8 @@ set pair_high 88.5
 set res_tap 96.6
 set res 100.9
 set tail 105.8
-set tgp 110.0
-set tgn 114.7
+set tgp 112.0
+set tgn 116.7
 
 # Track heights between the PMOS load rows
 set t_vdd 4.7
@@ -385,8 +385,8 @@ ring n -$edge 31.4 $edge 37.9
 ring p -$edge 39.4 $edge 61.2
 ring n -$edge 62.7 $edge $pair_tap
 ring n -$edge $pair_tap $edge $res_tap
-ring n -$edge $res_tap $edge 111.6
-ring p -$edge 113.1 $edge 116.3
+ring n -$edge $res_tap $edge 113.6
+ring p -$edge 115.1 $edge 118.3
 
 # Input chopper
 
@@ -419,14 +419,18 @@ foreach row {n p} {
 # Take the four outputs down to third metal under the rows and the inputs up to the top edge.
 # gatep and gaten cross at the pairs, not here: a crossing track beside the clock lines sits
 # nearer one clock than the other and couples the two gates unequally.
+# Every wire crosses all four clock lines, so that each edge's rising and falling clocks couple
+# equally into it and its kicks cancel.
 set risers_gatep [list $wire_gatep_left $wire_gatep_right]
 set risers_gaten [list $wire_gaten_left $wire_gaten_right]
+set clock_low [expr {$tgp - 1.3}]
+set clock_high [expr {$tgn + 1.3}]
 foreach x [concat $risers_gatep $risers_gaten] {
-    vline m1 $x [expr {$c_stack - 0.13}] [expr {$tgn + 0.115}] 0.23
+    vline m1 $x [expr {$c_stack - 0.13}] $clock_high 0.23
     stack $x $c_stack
 }
 foreach x [list $wire_inp $wire_inn] {
-    vline m1 $x [expr {$tgp - 0.115}] $top 0.23
+    vline m1 $x $clock_low $top 0.23
 }
 
 # Run the four clocks as full-width lines, each symmetric about the axis
@@ -438,6 +442,14 @@ foreach {y names} [list [pad ntg1p] {ntg1p ntg1n} [pad ntg2p] {ntg2p ntg2n} \
         via via1 [field $name x] $y
     }
 }
+
+# Shield the clocks from the bias and tail lines below with a vdd line.
+# Within a few microns a clock line couples femtofarads into pbias, whose kick at every edge
+# reaches the output through each current source on pbias.
+set shield [expr {$tgp - 1.6}]
+hline m2 $shield -$trunk $edge 0.5
+foreach x [list -$edge $edge] {via via1 $x $shield}
+via via2 -$trunk $shield
 
 # PMOS input pair in two rows, gate contacts facing the tap line between them
 
