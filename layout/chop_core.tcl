@@ -124,15 +124,16 @@ proc pad {name} {
     return [expr {[field $name y] + $sign * [field $name reach]}]
 }
 
-# Run a column's metal out to a track, away from the gate contacts
-proc strap {name k y} {
+# Run a column's metal out to a track, away from the gate contacts, and on to far if given
+proc strap {name k y {far {}}} {
+    if {$far eq {}} {set far $y}
     set x [column $name $k]
     set top [expr {[field $name y] + [field $name w] / 2.0}]
     set bottom [expr {[field $name y] - [field $name w] / 2.0}]
-    if {$y > $top - 0.13} {
-        vline m1 $x $bottom [expr {$y + 0.13}] 0.23
-    } elseif {$y < $bottom + 0.13} {
-        vline m1 $x [expr {$y - 0.13}] $top 0.23
+    if {$far > $top - 0.13} {
+        vline m1 $x $bottom [expr {$far + 0.13}] 0.23
+    } elseif {$far < $bottom + 0.13} {
+        vline m1 $x [expr {$far - 0.13}] $top 0.23
     }
     via via1 $x $y
 }
@@ -186,30 +187,71 @@ proc ring {kind x1 y1 x2 y2} {
     }
 }
 
-# Place an A B B A cascode group with dummies, strap it and bridge its A gates
-proc cascode_group {prefix model w y side source_a drain_a source_b drain_b rail} {
-    mos ${prefix}_a_left $model $w 2 2 -7.56 $y $side
-    mos ${prefix}_b $model $w 2 4 0 $y $side
-    mos ${prefix}_a_right $model $w 2 2 7.56 $y $side
-    mos ${prefix}_dummy_left $model $w 2 1 -11.685 $y $side
-    mos ${prefix}_dummy_right $model $w 2 1 11.685 $y $side
-    foreach name [list ${prefix}_a_left ${prefix}_a_right] {
-        strap $name 0 $source_a
-        strap $name 1 $drain_a
-        strap $name 2 $source_a
+# Place an A B B A row of four equal groups with a dummy at each end and one on the axis.
+# Each device gets two separate groups with a dummy beside one of them, so both carry the same
+# diffusion and the same neighbours.
+proc abba {prefix model w l nf y side {dummy_l {}}} {
+    if {$dummy_l eq {}} {set dummy_l $l}
+    set pitch [expr {$l + 0.29}]
+    set dummy_pitch [expr {$dummy_l + 0.29}]
+    set inner [expr {$dummy_pitch / 2.0 + 0.69 + $nf * $pitch / 2.0}]
+    set outer [expr {$inner + $nf * $pitch + 0.69}]
+    set dummy [expr {$outer + $nf * $pitch / 2.0 + 0.69 + $dummy_pitch / 2.0}]
+    foreach {part x} [list a_left [expr {-$outer}] b_left [expr {-$inner}] b_right $inner a_right $outer] {
+        mos ${prefix}_$part $model $w $l $nf $x $y $side
     }
-    foreach k {0 2 4} {strap ${prefix}_b $k $source_b}
-    foreach k {1 3} {strap ${prefix}_b $k $drain_b}
-    foreach name [list ${prefix}_dummy_left ${prefix}_dummy_right] {
-        tie $name
-        strap $name 0 $rail
-        strap $name 1 $rail
+    foreach {part x} [list left [expr {-$dummy}] centre 0 right $dummy] {
+        mos ${prefix}_dummy_$part $model $w $dummy_l 1 $x $y $side
     }
-    gates ${prefix}_a_left 0 1
-    gates ${prefix}_b 0 3
-    set gate_y [gates ${prefix}_a_right 0 1]
-    bridge ${prefix}_a_left ${prefix}_a_right $gate_y
-    return $gate_y
+}
+
+# Strap an A B B A row: each left group takes its nets from its outer column inwards and each
+# right group is its mirror image.
+# A strap to a track in reach runs on to the track paired with it, so that the straps of a
+# net and its partner are the same length and cross the same tracks.
+proc abba_straps {prefix a_nets b_nets rail {reach {}}} {
+    foreach part {a_left b_left b_right a_right} {
+        set name ${prefix}_$part
+        set nf [field $name nf]
+        set nets [expr {[string index $part 0] eq "a" ? $a_nets : $b_nets}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set index [expr {[string match *_right $part] ? $nf - $k : $k}]
+            set y [lindex $nets [expr {$index % 2}]]
+            set far [expr {[dict exists $reach $y] ? [dict get $reach $y] : $y}]
+            strap $name $k $y $far
+        }
+    }
+    foreach part {left centre right} {
+        tie ${prefix}_dummy_$part
+        strap ${prefix}_dummy_$part 0 $rail
+        strap ${prefix}_dummy_$part 1 $rail
+    }
+}
+
+# Join the gates of each half of an A B B A row; returns the y for a via.
+# The middle dummy's tie lies between the halves, so the caller joins them on second metal.
+proc abba_gates {prefix} {
+    foreach part {a_left b_left b_right a_right} {
+        set y [gates ${prefix}_$part 0 [expr {[field ${prefix}_$part nf] - 1}]]
+    }
+    bridge ${prefix}_a_left ${prefix}_b_left $y
+    bridge ${prefix}_b_right ${prefix}_a_right $y
+    return $y
+}
+
+# Tie a run of second metal to a supply trunk on both sides, and to the ring sides if asked
+proc supply {y x_trunk {ring 1}} {
+    hline m2 $y [expr {-$x_trunk - 0.2}] [expr {$x_trunk + 0.2}] 0.4
+    foreach sign {-1 1} {
+        via via2 [expr {$sign * $x_trunk}] $y
+        if {$ring} {via via1 [expr {$sign * $::edge}] $y}
+    }
+}
+
+# Place a riser at x and its mirror at -x
+proc risers {x y1 y2} {
+    riser $x $y1 $y2
+    riser [expr {-$x}] $y1 $y2
 }
 
 # Place a pair in two rows, A B B A below and B A A B above, with a dummy at each end.
@@ -268,125 +310,144 @@ set nmos sky130_fd_pr__nfet_01v8
 set nmos_lvt sky130_fd_pr__nfet_01v8_lvt
 set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
 
-# Floorplan, mirrored about x = 0
+# Tracking sources, width of one finger and finger count.
+# xtrackp and xtrackm share one size. The finger counts of xtrackd and xtrackn must be even,
+# so that the ptrack columns lie symmetric about the axis.
+set trackp_width 1
+set trackp_fingers 3
+set trackd_width 0.5
+set trackd_fingers 2
+set trackn_width 2
+set trackn_fingers 2
+
+# Floorplan, mirrored about x = 0.
+# Each gm_stage net and its partner run on tracks of the same span, at mirrored places among
+# the same neighbours, and their risers stand at x and -x.
 set edge 60.8
 set trunk 62.8
-set top 119.2
+set trunk_vss 64.6
+
+# Loads, PMOS cascodes and the common-mode sense pairs, with the bias lines above them
 set pb 3.5
-set pc 12.0
-set nc 19.8
-set sink 27.4
-set tracking 35.8
-set mirror_row 44.3
-set npair_low 49.3
-set npair_high 57.7
-set pair_low 70.9
-set pair_tap 79.7
-set pair_high 88.5
-set res_tap 96.6
-set res 100.9
-set tail 105.8
-set tgp 112.0
-set tgn 116.7
+set p_vdd_low 4.7
+set p_topp 5.5
+set p_topn 6.3
+set p_vdd_top 7.1
+set p_outn 8.3
+set p_vdd_out 9.5
+set p_outp 10.7
+set p_vdd_outp 11.9
+set p_vss 12.7
+set p_common 13.5
+set p_vdd_high 14.3
+set pc 15.8
+set t_pbias [expr {$pc + 2.1}]
+set t_vcm [expr {$pc + 2.9}]
+set t_vcp [expr {$pc + 3.7}]
+set ring_top [expr {$pc + 4.8}]
 
-# Track heights between the PMOS load rows
-set t_vdd 4.7
-set t_cmtail 5.5
-set t_topp 6.3
-set t_topn 7.1
-set t_vss 7.9
-set t_outp 8.7
-set t_cmfb 9.5
-set t_outn 10.3
-set t_vcm 14.1
-set t_pbias 14.9
+# NMOS cascodes and fold sinks, with the vcn line below them
+set t_vcn [expr {$ring_top + 2.2}]
+set nc [expr {$ring_top + 3.8}]
+set m_vss_low [expr {$nc + 1.1}]
+set m_outn [expr {$nc + 2.3}]
+set m_vss_out [expr {$nc + 3.5}]
+set m_outp [expr {$nc + 4.7}]
+set m_vss [expr {$nc + 5.9}]
+set m_foldp [expr {$nc + 6.7}]
+set m_foldn [expr {$nc + 7.5}]
+set m_vss_high [expr {$nc + 8.3}]
+set sink [expr {$nc + 11.0}]
 
-# Track heights between the NMOS rows
-set m_outn 21.5
-set m_vss 22.3
-set m_outp 23.1
-set m_foldp 23.9
-set m_foldn 24.7
+# Tracking sources
+set s_vdd [expr {$sink + 4.8}]
+set s_top [expr {$s_vdd + 0.8}]
+set s_ptrack [expr {$s_vdd + 1.6}]
+set tracking [expr {$s_vdd + 2.8}]
 
-# Track heights under the tracking sources
-set s_vdd 32.2
-set s_topp 33.0
-set s_topn 33.8
-set s_ptrack 34.6
+# Mirror and NMOS degeneration
+set n_vss [expr {$tracking + 4.5}]
+set n_ptrack [expr {$n_vss + 0.8}]
+set n_ntail [expr {$n_vss + 1.6}]
+set n_steer [expr {$n_vss + 2.4}]
+set mirror [expr {$n_vss + 4.0}]
+set nres_y [expr {$mirror + 5.7}]
 
-# Track heights under the mirror and over the NMOS pair rows
-set n_vss 40.3
-set n_ptrack 41.1
-set n_ntail 41.9
-set n_steer 42.7
-set nl_sourcep 47.7
-set nl_sourcen 48.5
-set nl_topp 49.3
-set nl_topn 50.1
-set nl_vss 50.9
-set ng_gatep 53.0
-set ng_gaten 53.8
-set nh_vss 56.1
-set nh_topn 56.9
-set nh_topp 57.7
-set nh_sourcen 58.5
-set nh_sourcep 59.3
+# NMOS pair, its tracks reflected about the line between its rows with each net swapped for its
+# partner, because the high row is the low row reflected with A and B swapped
+set npair_low [expr {$nres_y + 8.7}]
+set npair_high [expr {$npair_low + 8.4}]
+set npair_mid [expr {($npair_low + $npair_high) / 2.0}]
+foreach {low high offset} {edge edge -2.4 sourcep sourcen -1.6 sourcen sourcep -0.8 topp topn 0.0 \
+        topn topp 0.8 vss vss 1.6} {
+    set nl_$low [expr {$npair_low + $offset}]
+    set nh_$high [expr {2 * $npair_mid - $npair_low - $offset}]
+}
+set ng_gatep [expr {$npair_mid - 0.5}]
+set ng_gaten [expr {$npair_mid + 0.5}]
 
-# Track heights over the two PMOS pair rows and between them
-set l_foldp 64.8
-set l_foldn 65.8
-set l_sourcen 75.9
-set l_sourcep 76.9
-set g_gatep 79.2
-set g_gaten 80.2
-set h_foldp 82.4
-set h_foldn 83.4
-set h_sourcen 93.6
-set h_sourcep 94.6
+# PMOS pair, its tracks reflected in the same way about the tap line between its rows
+set pair_low [expr {$npair_high + 13.2}]
+set pair_tap [expr {$pair_low + 8.8}]
+set pair_high [expr {$pair_low + 17.6}]
+foreach {low high offset} {edge edge -6.9 foldp foldn -6.1 foldn foldp -5.1 sourcen sourcep 5.0 \
+        sourcep sourcen 6.0} {
+    set l_$low [expr {$pair_low + $offset}]
+    set h_$high [expr {2 * $pair_tap - $pair_low - $offset}]
+}
+set g_gatep [expr {$pair_tap - 0.5}]
+set g_gaten [expr {$pair_tap + 0.5}]
 
-# Track heights over the degeneration and the tail
+# PMOS degeneration, tail, switch and chopper
+set res_tap [expr {$pair_high + 8.1}]
+set res [expr {$res_tap + 6.0}]
 set r_vdd [expr {$res + 2.835}]
-set r_tail 105.3
-set c_stack 108.5
+set r_tail [expr {$res + 4.4}]
+set tail [expr {$res + 4.9}]
+set r_pbias [expr {$tail + 2.7}]
+set c_stack [expr {$tail + 3.5}]
+set tgp [expr {$tail + 6.2}]
+set tgn [expr {$tgp + 4.7}]
+set top [expr {$tgp + 7.2}]
 
-# Riser positions
-set x_outn -6.0
-set x_outp 6.0
-set x_vcn -3.0
-set x_vcp 3.0
-set x_vcm 0.0
-set x_pbias -57.0
-set x_vsw 57.0
-set x_cmfb -14.2
+# Riser positions, each of a pair the mirror of its partner, each shared net on both sides
+set x_outn -13.52
+set x_outp 13.52
+set x_cmfb 15.7
+set x_foldp -11.59
 set x_foldn 11.59
-set x_foldp 35.46
-set x_topp -19.0
-set x_topn 19.0
-set x_ptrack -26.0
-set x_switch 38.0
-set x_rtail -13.4
-set nres_x -35.0
-set nres_y [expr {($npair_low + $npair_high) / 2.0}]
-set x_rsourcep 12.9
-set x_rsourcen 13.9
-set x_nrsourcep -21.0
-set x_nrsourcen -22.0
-set x_nrtail -48.4
-set x_dntail 21.0
-set x_dnsourcep 23.5
-set x_dnsourcen 26.0
-set x_dsourcep 28.5
-set x_dsourcen 31.0
+set x_topp -20.0
+set x_topn 20.0
+set x_sourcep 12.9
+set x_sourcen -12.9
+set x_tail 13.9
+set x_nsourcep 12.9
+set x_nsourcen -12.9
+set x_ntail 13.9
+set x_steer 42.135
+set x_pbias -58.5
+set x_vsw -56.5
+set x_vcm -47.0
+set x_vcp -49.0
+set x_vcn -51.0
+
+# Clamp diodes, on the outer stretch of the NMOS cascode row
+set x_dsourcep 38.5
+set x_dsourcen -38.5
+set x_dnsourcep 44.0
+set x_dnsourcen -44.0
+set x_dtail 54.5
+set x_dntail -54.5
 
 # Draw the wells and tap rings
-ring n -$edge 1.0 $edge 16.0
-ring p -$edge 17.5 $edge 29.9
-ring n -$edge 31.4 $edge 37.9
-ring p -$edge 39.4 $edge 61.2
-ring n -$edge 62.7 $edge $pair_tap
+ring n -$edge 1.0 $edge $ring_top
+ring p -$edge [expr {$ring_top + 1.5}] $edge [expr {$sink + 2.5}]
+ring n -$edge [expr {$sink + 4.0}] $edge [expr {$tracking + 2.1}]
+ring p -$edge [expr {$tracking + 3.6}] $edge [expr {$npair_high + 3.5}]
+ring n -$edge [expr {$npair_high + 5.0}] $edge $pair_tap
 ring n -$edge $pair_tap $edge $res_tap
-ring n -$edge $res_tap $edge 113.6
-ring p -$edge 115.1 $edge 118.3
+ring n -$edge $res_tap $edge [expr {$tgp + 1.6}]
+ring p -$edge [expr {$tgp + 3.1}] $edge [expr {$tgp + 6.3}]
 
 # Input chopper
 
@@ -447,9 +508,7 @@ foreach {y names} [list [pad ntg1p] {ntg1p ntg1n} [pad ntg2p] {ntg2p ntg2n} \
 # Within a few microns a clock line couples femtofarads into pbias, whose kick at every edge
 # reaches the output through each current source on pbias.
 set shield [expr {$tgp - 1.6}]
-hline m2 $shield -$trunk $edge 0.5
-foreach x [list -$edge $edge] {via via1 $x $shield}
-via via2 -$trunk $shield
+supply $shield $trunk
 
 # PMOS input pair in two rows, gate contacts facing the tap line between them
 
@@ -461,17 +520,26 @@ foreach row {low high} {
     tie pair_${row}_dummy_right [expr {$edge - 0.115}]
 }
 
-# Strap sources and drains, A being xpairp and B xpairn
+# Strap sources and drains, A being xpairp and B xpairn.
+# The high row's tracks are the low row's reflected about the tap line, each net swapped for
+# its partner, because the high row is the low row reflected with A and B swapped.
 pair_row pair low $l_sourcep $l_foldp $l_sourcen $l_foldn
 pair_row pair high $h_sourcep $h_foldp $h_sourcen $h_foldn
-track $l_sourcep [column pair_low_a_left 0] [column pair_low_a_right 2]
-track $l_sourcen [column pair_low_b 0] $x_dsourcen
-track $l_foldp -$x_foldp $x_foldp
-track $l_foldn -$x_foldn $x_foldn
-track $h_sourcen [column pair_high_b_left 0] [column pair_high_b_right 2]
-track $h_sourcep [column pair_high_a 0] [column pair_high_a 4]
-track $h_foldp -$x_foldp $x_foldp
-track $h_foldn -$x_foldp $x_foldp
+set source_span [column pair_low_a_right 2]
+set fold_outer [field pair_low_a_right x]
+set fold_inner [expr {abs($x_foldp)}]
+foreach y [list $l_sourcep $l_sourcen $h_sourcep $h_sourcen] {
+    track $y -$source_span $source_span
+}
+foreach y [list $l_foldp $h_foldn] {
+    track $y -$fold_outer $fold_outer
+}
+foreach y [list $l_foldn $h_foldp] {
+    track $y -$fold_inner $fold_inner
+}
+
+# Screen both rows alike from the wells beyond them
+foreach y [list $l_edge $h_edge] {supply $y $trunk}
 
 # Join the gates
 lassign [pair_gates pair $g_gatep $g_gaten] pair_gaten_y pair_gatep_y
@@ -486,34 +554,34 @@ foreach {row rail} [list low $nl_vss high $nh_vss] {
     }
 }
 
-# Strap sources and drains, A being xnpairp and B xnpairn
+# Strap sources and drains, A being xnpairp and B xnpairn, the high row's tracks reflected as
+# the PMOS pair's are
 pair_row npair low $nl_sourcep $nl_topp $nl_sourcen $nl_topn
 pair_row npair high $nh_sourcep $nh_topp $nh_sourcen $nh_topn
-track $nl_sourcep $x_nrsourcep $x_dnsourcep
-track $nl_sourcen $x_nrsourcen $x_dnsourcen
-track $nl_topp $x_topp [column npair_low_a_right 0]
-track $nl_topn [column npair_low_b 1] $x_topn
-track $nh_sourcen $x_nrsourcen [column npair_high_b_right 1]
-track $nh_sourcep $x_nrsourcep [column npair_high_a 2]
-track $nh_topp $x_topp [column npair_high_a 1]
-track $nh_topn [column npair_high_b_left 1] $x_topn
-foreach y [list $nl_vss $nh_vss] {
-    track $y [column npair_low_dummy_left 0] $trunk
-    via via1 $edge $y
-    via via2 $trunk $y
+foreach y [list $nl_sourcep $nl_sourcen $nh_sourcep $nh_sourcen] {
+    track $y -$x_nsourcep $x_nsourcep
+}
+foreach y [list $nl_topp $nl_topn $nh_topp $nh_topn] {
+    track $y $x_topp $x_topn
+}
+foreach y [list $nl_vss $nh_vss $nl_edge $nh_edge] {
+    supply $y $trunk_vss
 }
 
 # Join the gates
 lassign [pair_gates npair $ng_gatep $ng_gaten] npair_gaten_y npair_gatep_y
 
-# Gate risers from the chopper down through both pairs
+# Gate risers from the chopper down through both pairs, each gate's pair the mirror of the
+# other's and all four the same length
+set gate_bottom [expr {$npair_low - 2.7}]
+foreach x [concat $risers_gatep $risers_gaten] {
+    riser $x $gate_bottom $c_stack
+}
 foreach x $risers_gatep {
-    riser $x $ng_gatep $c_stack
     foreach y [list $ng_gatep $g_gatep] {via via2 $x $y}
     foreach y [list $npair_gatep_y $pair_gatep_y] {stack $x $y}
 }
 foreach x $risers_gaten {
-    riser $x $npair_gaten_y $c_stack
     foreach y [list $ng_gaten $g_gaten] {via via2 $x $y}
     foreach y [list $npair_gaten_y $pair_gaten_y] {stack $x $y}
 }
@@ -523,114 +591,145 @@ foreach x $risers_gaten {
 # Lay the resistors along the row, side by side with a dummy above and below.
 # Turned a quarter, the generator's strips sit 1.89 um apart across the row and end in contacts
 # from 12.345 to 14.45 um off the body's centre.
+# The upper strip is xdegp and the lower xdegn, each with its tail end on the side where the
+# other has its source end, so that the block is its own image turned half a circle.
 place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 24.8 nx 4 guard 0] degeneration 0 $res 90
 
-# Short each dummy end to end, join the two round the right end and tie them to vdd
+# Short each dummy end to end, join the two round both ends and tie them to vdd
 foreach sign {-1 1} {
-    rect m1 -14.45 [expr {$res + $sign * 2.18}] 14.915 [expr {$res + $sign * 3.49}]
+    rect m1 -14.915 [expr {$res + $sign * 2.18}] 14.915 [expr {$res + $sign * 3.49}]
+    rect m1 [expr {$sign * 14.685}] [expr {$res - 3.49}] [expr {$sign * 14.915}] [expr {$res + 3.49}]
 }
-rect m1 14.685 [expr {$res - 3.49}] 14.915 [expr {$res + 3.49}]
 foreach x {-8.0 0.0 8.0} {
     via via1 $x $r_vdd
 }
+supply $r_vdd $trunk
 
-# Take the right ends down to the sources of both pair rows
-foreach {x y upper lower} [list $x_rsourcep [expr {$res + 0.945}] $h_sourcep $l_sourcep \
-        $x_rsourcen [expr {$res - 0.945}] $h_sourcen $l_sourcen] {
-    stack $x $y
-    riser $x $y $lower
-    via via2 $x $upper
-    via via2 $x $lower
-}
+# Take the source ends down to the pair rows and the tail ends up to the tail.
+# Each riser runs past both strips, so that it passes over the other strip's end as its mirror does.
+set strip_top [expr {$res + 0.945 + 0.2}]
+set strip_bottom [expr {$res - 0.945 - 0.2}]
+stack $x_sourcep [expr {$res + 0.945}]
+stack $x_sourcen [expr {$res - 0.945}]
+stack [expr {-$x_tail}] [expr {$res + 0.945}]
+stack $x_tail [expr {$res - 0.945}]
+risers $x_sourcep [expr {$pair_low - 7.3}] $strip_top
+risers $x_tail $strip_bottom $r_tail
+foreach y [list $h_sourcep $l_sourcep] {via via2 $x_sourcep $y}
+foreach y [list $h_sourcen $l_sourcen] {via via2 $x_sourcen $y}
+foreach x [list $x_tail -$x_tail] {via via2 $x $r_tail}
 
-# Place the tail as two halves above the resistors, and the switch right of them.
+# Place the tail as two halves beside the resistors, and the switch as two halves outside it.
 # Keep pbias and vsw more than 8 um from the PMOS pair, here and where they rise beside it:
 # within 8 um Magic couples them to the pair's gates, and the nearest row holds more of one
 # gate than of the other.
 mos tail_left $pmos_lvt 3 4 2 -22.0 $tail top
 mos tail_right $pmos_lvt 3 4 2 22.0 $tail top
-mos switch $pmos_lvt 2.7 4 2 $x_switch $tail top
+set switch_x [expr {$x_steer - 2.145}]
+mos switch_left $pmos_lvt 2.7 4 1 -$switch_x $tail top
+mos switch_right $pmos_lvt 2.7 4 1 $switch_x $tail top
 foreach name {tail_left tail_right} {
     strap $name 0 $r_tail
     strap $name 1 $r_vdd
     strap $name 2 $r_tail
-    set r_pbias [gates $name 0 1]
-    via via1 [field $name x] $r_pbias
+    set y [gates $name 0 1]
+    via via1 [field $name x] $y
+    vline m2 [field $name x] $y $r_pbias 0.26
 }
-strap switch 0 $r_tail
-strap switch 2 $r_tail
-set x_dtail [column switch 2]
-track $r_vdd -$trunk [field tail_right x]
-track $r_pbias $x_pbias [field tail_right x]
-track $r_tail [column tail_left 0] $x_dtail
+strap switch_left 1 $r_tail
+strap switch_right 0 $r_tail
+track $r_tail -$x_dtail $x_dtail
+track $r_pbias $x_pbias [expr {-$x_pbias}]
+foreach x [list $x_pbias [expr {-$x_pbias}]] {via via2 $x $r_pbias}
 
-# Join the resistors' left ends to the tail
-rect m1 -14.45 [expr {$res - 1.6}] -12.345 [expr {$res + 1.6}]
-stack $x_rtail $res
-riser $x_rtail $res $r_tail
-via via2 $x_rtail $r_tail
-
-# Bring vsw in from its riser outside the pair
-set y [gates switch 0 1]
-via via1 [gate switch 1] $y
-hline m2 $y [expr {[gate switch 1] - 0.2}] [expr {$x_vsw + 0.2}] 0.4
-via via2 $x_vsw $y
-riser $x_vsw 0.2 $y
+# Bring vsw in from its risers outside the pair, the two risers joined at the bottom edge
+hline m2 0.6 [expr {$x_vsw - 0.2}] [expr {-$x_vsw + 0.2}] 0.4
+foreach x [list $x_vsw [expr {-$x_vsw}]] {via via2 $x 0.6}
+foreach {name sign} {switch_left -1 switch_right 1} {
+    set y [gates $name 0 0]
+    set x [gate $name 0]
+    via via1 $x $y
+    hline m2 $y [expr {min($x, -$sign * $x_vsw) - 0.2}] [expr {max($x, -$sign * $x_vsw) + 0.2}] 0.4
+    via via2 [expr {-$sign * $x_vsw}] $y
+    riser [expr {-$sign * $x_vsw}] 0.2 $y
+}
 
 # Take the switched current down to the mirror
 set y [expr {$tail + 0.7}]
-stack $x_switch $y
-riser $x_switch $y $n_steer
-via via2 $x_switch $n_steer
+foreach x [list -$x_steer $x_steer] {
+    stack $x $y
+    riser $x $n_steer $y
+    via via2 $x $n_steer
+}
 
 # Tracking sources
 
 puts "chop_core: tracking sources"
 
-# Place the tracking diode on the axis, xtrackp left and xtrackm right of it, all in W = 1 fingers
-mos track_dummy_left $pmos_lvt 1 4 1 -20.69 $tracking top
-mos trackp $pmos_lvt 1 4 3 -11.415 $tracking top
-mos trackd $pmos_lvt 1 4 1 0 $tracking top
-mos trackm $pmos_lvt 1 4 3 11.415 $tracking top
-mos track_dummy_right $pmos_lvt 1 4 1 20.69 $tracking top
-foreach name {trackp trackm} net [list $s_topp $s_topn] {
-    foreach k {0 2} {strap $name $k $s_vdd}
-    foreach k {1 3} {strap $name $k $net}
+# Place the tracking diode on the axis, xtrackp left and xtrackm right of it, their gate sides in line
+set pitch 4.29
+set trackd_half [expr {$trackd_fingers * $pitch / 2.0}]
+set trackp_half [expr {$trackp_fingers * $pitch / 2.0}]
+set trackp_x [expr {$trackd_half + 0.69 + $trackp_half}]
+set track_dummy_x [expr {$trackp_x + $trackp_half + 0.69 + $pitch / 2.0}]
+set tracking_top [expr {$tracking + 0.5}]
+set y [expr {$tracking_top - $trackp_width / 2.0}]
+mos track_dummy_left $pmos_lvt $trackp_width 4 1 -$track_dummy_x $y top
+mos trackp $pmos_lvt $trackp_width 4 $trackp_fingers -$trackp_x $y top
+mos trackd $pmos_lvt $trackd_width 4 $trackd_fingers 0 [expr {$tracking_top - $trackd_width / 2.0}] top
+mos trackm $pmos_lvt $trackp_width 4 $trackp_fingers $trackp_x $y top
+mos track_dummy_right $pmos_lvt $trackp_width 4 1 $track_dummy_x $y top
+for {set k 0} {$k <= $trackp_fingers} {incr k} {
+    strap trackp $k [expr {$k % 2 ? $s_top : $s_vdd}]
+    strap trackm $k [expr {($trackp_fingers - $k) % 2 ? $s_top : $s_vdd}]
 }
-strap trackd 0 $s_vdd
-strap trackd 1 $s_ptrack
+for {set k 0} {$k <= $trackd_fingers} {incr k} {
+    strap trackd $k [expr {$k % 2 ? $s_ptrack : $s_vdd}]
+}
 foreach name {track_dummy_left track_dummy_right} {
     tie $name
     strap $name 0 $s_vdd
     strap $name 1 $s_vdd
 }
-gates trackp 0 2
-gates trackd 0 0
-set y [gates trackm 0 2]
+gates trackp 0 [expr {$trackp_fingers - 1}]
+gates trackd 0 [expr {$trackd_fingers - 1}]
+set y [gates trackm 0 [expr {$trackp_fingers - 1}]]
 bridge trackp trackm $y
-diode trackd 1
-track $s_vdd -$trunk [column track_dummy_right 1]
-track $s_topp $x_topp [column trackp 3]
-track $s_topn [column trackm 1] $x_topn
-track $s_ptrack $x_ptrack [column trackd 1]
-via via2 -$trunk $s_vdd
+for {set k 1} {$k <= $trackd_fingers} {incr k 2} {diode trackd $k}
+supply $s_vdd $trunk
+set inner_topp [column trackp [expr {$trackp_fingers - 1 + $trackp_fingers % 2}]]
+track $s_top $x_topp $inner_topp
+track $s_top [expr {-$inner_topp}] $x_topn
+track $s_ptrack [column trackd 1] [column trackd [expr {$trackd_fingers - 1}]]
 
 # NMOS mirror, tail degeneration and the NMOS rows
 
 puts "chop_core: NMOS rows"
 
-# Place the mirror as one row of W = 2 fingers, steer and ntail interleaved about the tracking
-# branch on the axis
-mos mirror $nmos 2 4 18 0 $mirror_row top
-mos mirror_dummy_left $nmos 2 4 1 -41.445 $mirror_row top
-mos mirror_dummy_right $nmos 2 4 1 41.445 $mirror_row top
-set drains [list $n_ntail $n_steer $n_ntail $n_steer $n_ptrack $n_steer $n_ntail $n_steer $n_ntail]
-for {set k 0} {$k <= 18} {incr k} {
+# Place the mirror as three groups, steer and ntail interleaved about the tracking branch in
+# the middle group, whose gate side lines up with the others'
+set side_fingers 8
+set trackn_half [expr {$trackn_fingers * $pitch / 2.0}]
+set side_x [expr {$trackn_half + 0.69 + $side_fingers * $pitch / 2.0}]
+set mirror_dummy_x [expr {$side_x + $side_fingers * $pitch / 2.0 + 0.69 + $pitch / 2.0}]
+set mirror_top [expr {$mirror + 1.0}]
+mos mirror_left $nmos 2 4 $side_fingers -$side_x $mirror top
+mos mirror_centre $nmos $trackn_width 4 $trackn_fingers 0 [expr {$mirror_top - $trackn_width / 2.0}] top
+mos mirror_right $nmos 2 4 $side_fingers $side_x $mirror top
+mos mirror_dummy_left $nmos 2 4 1 -$mirror_dummy_x $mirror top
+mos mirror_dummy_right $nmos 2 4 1 $mirror_dummy_x $mirror top
+set drains [list $n_ntail $n_steer $n_ntail $n_steer]
+for {set k 0} {$k <= $side_fingers} {incr k} {
     if {$k % 2 == 0} {
-        strap mirror $k $n_vss
+        set net $n_vss
     } else {
-        strap mirror $k [lindex $drains [expr {$k / 2}]]
+        set net [lindex $drains [expr {$k / 2}]]
     }
+    strap mirror_left $k $net
+    strap mirror_right [expr {$side_fingers - $k}] $net
+}
+for {set k 0} {$k <= $trackn_fingers} {incr k} {
+    strap mirror_centre $k [expr {$k % 2 ? $n_ptrack : $n_vss}]
 }
 foreach name {mirror_dummy_left mirror_dummy_right} {
     tie $name
@@ -638,224 +737,254 @@ foreach name {mirror_dummy_left mirror_dummy_right} {
     strap $name 1 $n_vss
 }
 
-# Short the mirror's gates to a steer column
-set y [gates mirror 0 17]
-set x [column mirror 11]
-via via1 $x $y
-vline m2 $x $y $n_steer 0.26
-track $n_vss [column mirror_dummy_left 0] $trunk
-track $n_ptrack $x_ptrack 0.0
-track $n_ntail $x_nrtail [column mirror 17]
-track $n_steer [column mirror 3] $x_switch
-via via1 $edge $n_vss
-via via2 $trunk $n_vss
+# Short the mirror's gates to a steer column on each side
+gates mirror_left 0 [expr {$side_fingers - 1}]
+gates mirror_centre 0 [expr {$trackn_fingers - 1}]
+set y [gates mirror_right 0 [expr {$side_fingers - 1}]]
+bridge mirror_left mirror_right $y
+foreach x [list [column mirror_left 7] [column mirror_right 1]] {
+    via via1 $x $y
+    vline m2 $x $y $n_steer 0.26
+}
+supply $n_vss $trunk_vss
+track $n_ptrack [column mirror_centre 1] [column mirror_centre [expr {$trackn_fingers - 1}]]
+track $n_ntail -$x_dtail $x_dtail
+track $n_steer -$x_steer $x_steer
 
-# Lay the NMOS pair's resistors left of it, as the PMOS pair's
-place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 24.8 nx 4 guard 0] ndegeneration $nres_x $nres_y 90
+# Tracking diode line from the tracking sources up to the mirror, on the axis
+riser 0 $s_ptrack $n_ptrack
+foreach y [list $s_ptrack $n_ptrack] {via via2 0 $y}
 
-# Join the left ends and take them down to the NMOS tail
-rect m1 [expr {$nres_x - 14.45}] [expr {$nres_y - 1.6}] [expr {$nres_x - 12.345}] [expr {$nres_y + 1.6}]
-stack $x_nrtail $nres_y
-riser $x_nrtail $nres_y $n_ntail
-via via2 $x_nrtail $n_ntail
+# Lay the NMOS pair's resistors on the axis between the mirror and the pair, drawn as the
+# PMOS pair's are: the upper strip xndegp, the lower xndegn
+place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 24.8 nx 4 guard 0] ndegeneration 0 $nres_y 90
 
-# Short each dummy end to end and tie it to the ring
+# Short each dummy end to end and tie it to the ring on both sides
 foreach sign {-1 1} {
-    rect m1 -$edge [expr {$nres_y + $sign * 2.18}] [expr {$nres_x + 14.45}] [expr {$nres_y + $sign * 3.49}]
+    rect m1 -$edge [expr {$nres_y + $sign * 2.18}] $edge [expr {$nres_y + $sign * 3.49}]
 }
 
-# Take the right ends to the sources of both pair rows
-foreach {x y upper lower} [list $x_nrsourcep [expr {$nres_y + 0.945}] $nh_sourcep $nl_sourcep \
-        $x_nrsourcen [expr {$nres_y - 0.945}] $nh_sourcen $nl_sourcen] {
-    stack $x $y
-    riser $x $lower $upper
-    via via2 $x $upper
-    via via2 $x $lower
+# Take the source ends up to the pair rows and the tail ends down to the mirror
+set strip_top [expr {$nres_y + 0.945 + 0.2}]
+set strip_bottom [expr {$nres_y - 0.945 - 0.2}]
+stack $x_nsourcep [expr {$nres_y + 0.945}]
+stack $x_nsourcen [expr {$nres_y - 0.945}]
+stack [expr {-$x_ntail}] [expr {$nres_y + 0.945}]
+stack $x_ntail [expr {$nres_y - 0.945}]
+risers $x_nsourcep $strip_bottom [expr {$npair_high + 2.7}]
+risers $x_ntail $n_ntail $strip_top
+foreach y [list $nl_sourcep $nh_sourcep] {via via2 $x_nsourcep $y}
+foreach y [list $nl_sourcen $nh_sourcen] {via via2 $x_nsourcen $y}
+foreach x [list $x_ntail -$x_ntail] {via via2 $x $n_ntail}
+
+# Join each source end to its clamp along the resistors' axis
+foreach {x clamp} [list $x_nsourcep $x_dnsourcep $x_nsourcen $x_dnsourcen] {
+    hline m2 $nres_y [expr {min($x, $clamp) - 0.2}] [expr {max($x, $clamp) + 0.2}] 0.4
+    via via2 $x $nres_y
 }
 
-# Fold sinks, A B B A sharing their grounded sources
+# Fold sinks, A B B A with dummies
 
-mos sink $nmos 2.25 20 4 0 $sink top
-mos sink_dummy_left $nmos 2.25 1 1 -41.915 $sink top
-mos sink_dummy_right $nmos 2.25 1 1 41.915 $sink top
-strap sink 0 $m_foldp
-strap sink 1 $m_vss
-strap sink 2 $m_foldn
-strap sink 3 $m_vss
-strap sink 4 $m_foldp
-foreach name {sink_dummy_left sink_dummy_right} {
-    tie $name
-    strap $name 0 $m_vss
-    strap $name 1 $m_vss
+abba sink $nmos 2.25 20 1 $sink top 1
+abba_straps sink [list $m_foldp $m_vss_high] [list $m_foldn $m_vss_high] $m_vss_high \
+    [dict create $m_foldn $m_foldp]
+set y_cmfb [abba_gates sink]
+foreach x [list -$x_cmfb $x_cmfb] {stack $x $y_cmfb}
+
+# NMOS cascodes, A B B A with dummies, and the common-mode diode in two halves
+
+abba ncasc $nmos 1 2 2 $nc bottom
+abba_straps ncasc [list $m_foldp $m_outn] [list $m_foldn $m_outp] $m_vss_low \
+    [dict create $m_foldp $m_foldn $m_outn $m_outp]
+set y [abba_gates ncasc]
+set x [gate ncasc_b_right 1]
+foreach x [list -$x $x] {
+    via via1 $x $y
+    vline m2 $x $y $t_vcn 0.26
 }
-set y_cmfb [gates sink 0 3]
-stack $x_cmfb $y_cmfb
+track $t_vcn $x_vcn [expr {-$x_vcn}]
+foreach x [list $x_vcn [expr {-$x_vcn}]] {
+    via via2 $x $t_vcn
+    riser $x 0.2 $t_vcn
+}
 
-# NMOS cascodes, A B B A with dummies, and the common-mode diode
+# Place the common-mode diode's halves beside the cascodes and short each gate to its drain
+mos cmdiode_left $nmos 0.75 20 1 -25.5 $nc bottom
+mos cmdiode_right $nmos 0.75 20 1 25.5 $nc bottom
+foreach {name k sign} {cmdiode_left 1 -1 cmdiode_right 0 1} {
+    strap $name [expr {1 - $k}] $m_vss_low
+    set y [gates $name 0 0]
+    set x [column $name $k]
+    rect m1 [expr {$sign * $x_cmfb}] [expr {$y - 0.3}] [expr {$x - $sign * 0.115}] \
+        [expr {[field $name y] - [field $name w] / 2.0 + 0.3}]
+    stack [expr {$sign * $x_cmfb}] $y
+}
 
-set y [cascode_group ncasc $nmos 1 $nc bottom $m_foldp $m_outn $m_foldn $m_outp $m_vss]
-stack $x_vcn $y
-riser $x_vcn $y 0.2
-
-# Place the common-mode diode and short its gate to its drain
-mos cmdiode $nmos 1.5 20 1 -24.0 $nc bottom
-strap cmdiode 0 $m_vss
-set y [gates cmdiode 0 0]
-set x [column cmdiode 1]
-rect m1 $x_cmfb [expr {$y - 0.3}] [expr {$x + 0.115}] [expr {[field cmdiode y] - 0.45}]
-stack $x_cmfb $y
-
-# Place the clamp diodes and tie their anode rings, drawn 0.65 um out, to ground
-foreach {x y} [list $x_dntail $n_ntail $x_dnsourcep $nl_sourcep $x_dnsourcen $nl_sourcen \
-        $x_dsourcep $l_sourcep $x_dsourcen $l_sourcen $x_dtail $r_tail] {
-    place [generate sky130_fd_pr__diode_pw2nd_05v5 w 0.45 l 0.45] clamp_$x $x $nc
+# Place the clamp diodes and tie their anode rings, drawn 0.65 um out, to ground.
+# The source clamps' risers run on through both pair rows, so that they pass over both gates alike.
+set clamp_top [expr {$pair_high + 7.3}]
+foreach {net x y} [list ntail $x_dntail $n_ntail nsourcep $x_dnsourcep $nres_y \
+        nsourcen $x_dnsourcen $nres_y sourcep $x_dsourcep $clamp_top \
+        sourcen $x_dsourcen $clamp_top tail $x_dtail $r_tail] {
+    set offset [expr {$x > 0 ? 0.3 : -0.3}]
+    place [generate sky130_fd_pr__diode_pw2nd_05v5 w 0.45 l 0.45] clamp_$net $x $nc
     box values [um [expr {$x - 0.4}]] [um [expr {$nc + 0.565}]] [um [expr {$x + 0.4}]] [um [expr {$nc + 0.735}]]
     sky130::mcon_draw
-    vline m1 [expr {$x + 0.3}] [expr {$nc + 0.6}] [expr {$m_vss + 0.13}] 0.23
-    via via1 [expr {$x + 0.3}] $m_vss
+    vline m1 [expr {$x + $offset}] [expr {$nc + 0.6}] [expr {$m_vss_low + 0.13}] 0.23
+    via via1 [expr {$x + $offset}] $m_vss_low
     stack $x $nc
     riser $x $nc $y
+}
+foreach {x y} [list $x_dntail $n_ntail $x_dnsourcep $nres_y $x_dnsourcen $nres_y \
+        $x_dsourcep $l_sourcep $x_dsourcen $l_sourcen $x_dtail $r_tail] {
     via via2 $x $y
 }
 
-# Channel tracks between the NMOS rows
-track $m_vss -42.56 $trunk
-track $m_outn -7.56 7.56
-track $m_outp -2.29 $x_outp
-track $m_foldp -40.58 40.58
-track $m_foldn -$x_foldn $x_foldn
+# Channel tracks between the NMOS rows, each fold node beside its partner and each output on
+# its own, between ground lines
+set out_span $x_outp
+set sink_span [column sink_a_right 1]
+foreach y [list $m_vss_low $m_vss_out $m_vss $m_vss_high] {supply $y $trunk_vss}
+foreach y [list $m_outn $m_outp] {track $y -$out_span $out_span}
+foreach y [list $m_foldp $m_foldn] {track $y -$sink_span $sink_span}
 
-# Fold risers through both pair rows
-foreach {x bottom low high} [list -$x_foldp $m_foldp $l_foldp $h_foldp $x_foldp $m_foldp $l_foldp $h_foldp \
-        -$x_foldn $m_foldn $l_foldn $h_foldn $x_foldn $m_foldn $l_foldn $h_foldn] {
-    riser $x $bottom $high
-    foreach y [list $bottom $low $high] {
-        via via2 $x $y
-    }
-}
+# Fold risers through both pair rows, each its partner's mirror and the same length
+foreach x [list $x_foldp $x_foldn] {riser $x $m_foldp $h_foldn}
+foreach y [list $m_foldp $l_foldp $h_foldp] {via via2 $x_foldp $y}
+foreach y [list $m_foldn $l_foldn $h_foldn] {via via2 $x_foldn $y}
 
 # PMOS cascodes, A B B A with dummies, the common-mode sense pairs and their tails
 
 puts "chop_core: PMOS rows"
 
-set y [cascode_group pcasc $pmos_lvt 2 $pc top $t_topp $t_outn $t_topn $t_outp $t_vdd]
-stack $x_vcp $y
-riser $x_vcp $y 0.2
+abba pcasc $pmos_lvt 2 2 2 $pc top
+abba_straps pcasc [list $p_topp $p_outn] [list $p_topn $p_outp] $p_vdd_high \
+    [dict create $p_topn $p_topp $p_outp $p_outn]
+set y [abba_gates pcasc]
+set x [gate pcasc_b_right 1]
+foreach x [list -$x $x] {
+    stack $x $y
+    riser $x $y $t_vcp
+    via via2 $x $t_vcp
+}
+track $t_vcp $x_vcp [expr {-$x_vcp}]
+foreach x [list $x_vcp [expr {-$x_vcp}]] {
+    via via2 $x $t_vcp
+    riser $x 0.2 $t_vcp
+}
 
 # Sense pairs: ground, tail and cmfb columns, the sense gate on the outer finger
-mos cmfb_a $pmos_lvt 1 1 2 -16.0 $pc top
-mos cmfb_b $pmos_lvt 1 1 2 16.0 $pc top
-strap cmfb_a 0 $t_vss
-strap cmfb_a 1 $t_cmtail
-strap cmfb_a 2 $t_cmfb
-strap cmfb_b 0 $t_cmfb
-strap cmfb_b 1 $t_cmtail
-strap cmfb_b 2 $t_vss
+mos cmfb_a $pmos_lvt 1 1 2 -17.5 $pc top
+mos cmfb_b $pmos_lvt 1 1 2 17.5 $pc top
+strap cmfb_a 0 $p_vss
+strap cmfb_a 1 $p_common
+strap cmfb_a 2 $p_common
+strap cmfb_b 0 $p_common
+strap cmfb_b 1 $p_common
+strap cmfb_b 2 $p_vss
 foreach {name j net} {cmfb_a 0 outp cmfb_a 1 vcm cmfb_b 0 vcm cmfb_b 1 outn} {
     set x [gate $name $j]
     set y [gates $name $j $j]
+    stack $x $y
     if {$net eq "vcm"} {
-        via via1 $x $y
-        vline m2 $x $y $t_vcm 0.26
+        riser $x $y $t_vcm
+        via via2 $x $t_vcm
     } else {
-        stack $x $y
-        riser $x $y [set t_$net]
-        via via2 $x [set t_$net]
+        riser $x $y $p_outn
+        via via2 $x [set p_$net]
     }
 }
-track $t_vcm -15.355 15.355
-via via2 $x_vcm $t_vcm
-riser $x_vcm $t_vcm 0.2
+track $t_vcm $x_vcm [expr {-$x_vcm}]
+foreach x [list $x_vcm [expr {-$x_vcm}]] {
+    via via2 $x $t_vcm
+    riser $x 0.2 $t_vcm
+}
 
 # Place the common-mode tails outside the sense pairs.
-# The L = 16 loads and their dummies fill the bottom row, so the tails take pbias from a track
+# The loads and their dummies fill the bottom row, so the tails take pbias from a track
 # above this row instead.
-mos cmtail_a $pmos_lvt 1 4 2 -24.0 $pc top
-mos cmtail_b $pmos_lvt 1 4 2 24.0 $pc top
+mos cmtail_a $pmos_lvt 1 4 2 -25.5 $pc top
+mos cmtail_b $pmos_lvt 1 4 2 25.5 $pc top
 foreach name {cmtail_a cmtail_b} {
-    strap $name 0 $t_vdd
-    strap $name 1 $t_cmtail
-    strap $name 2 $t_vdd
+    strap $name 0 $p_vdd_high
+    strap $name 1 $p_common
+    strap $name 2 $p_vdd_high
     set y [gates $name 0 1]
     via via1 [field $name x] $y
     vline m2 [field $name x] $y $t_pbias 0.26
 }
-track $t_pbias $x_pbias [field cmtail_b x]
-via via2 $x_pbias $t_pbias
+track $t_pbias $x_pbias [expr {-$x_pbias}]
+foreach x [list $x_pbias [expr {-$x_pbias}]] {via via2 $x $t_pbias}
 
 # Loads on pbias, A B B A with dummies
 
-mos load $pmos_lvt 2 16 4 0 $pb bottom
-mos load_dummy_left $pmos_lvt 2 16 1 -41.415 $pb bottom
-mos load_dummy_right $pmos_lvt 2 16 1 41.415 $pb bottom
-strap load 0 $t_topp
-strap load 1 $t_vdd
-strap load 2 $t_topn
-strap load 3 $t_vdd
-strap load 4 $t_topp
-foreach name {load_dummy_left load_dummy_right} {
-    tie $name
-    strap $name 0 $t_vdd
-    strap $name 1 $t_vdd
+abba load $pmos_lvt 2 16 1 $pb bottom
+abba_straps load [list $p_topp $p_vdd_low] [list $p_topn $p_vdd_low] $p_vdd_low \
+    [dict create $p_topp $p_topn]
+set y [abba_gates load]
+foreach x {-10.0 10.0} {via via1 $x $y}
+hline m2 $y [expr {$x_pbias - 0.2}] [expr {-$x_pbias + 0.2}] 0.36
+foreach x [list $x_pbias [expr {-$x_pbias}]] {
+    via via2 $x $y
+    riser $x 0.2 $r_pbias
 }
-set y [gates load 0 3]
-via via1 -10.0 $y
-hline m2 $y [expr {$x_pbias - 0.2}] -9.8 0.36
-via via2 $x_pbias $y
-via via2 $x_pbias $r_pbias
-riser $x_pbias 0.2 $r_pbias
 
-# Channel tracks between the PMOS rows
-track $t_vdd -$trunk [column load_dummy_right 1]
-track $t_cmtail -24.0 -16.0
-track $t_cmtail 16.0 24.0
-track $t_topp -32.58 32.58
-track $t_topn -4.58 $x_topn
-track $t_vss -17.29 $trunk
-track $t_cmfb -14.71 14.71
-track $t_outp -16.645 $x_outp
-track $t_outn -7.56 16.645
+# Channel tracks between the PMOS rows.
+# Each top node runs beside its partner between two vdd lines, each output between two vdd
+# lines of its own at a wider pitch to keep the switched capacitance low, and the sense pairs'
+# lines lie nearest their row, so that no sense strap crosses a track of the stage.
+# The common track holds both sense tails and, between them, the cmfb line.
+set top_span [column load_a_right 1]
+set out_span [gate cmfb_b 1]
+foreach y [list $p_vdd_low $p_vdd_top $p_vdd_out $p_vdd_outp $p_vdd_high] {supply $y $trunk}
+supply $p_vss $trunk_vss 0
+foreach y [list $p_topp $p_topn] {track $y -$top_span $top_span}
+foreach y [list $p_outn $p_outp] {track $y -$out_span $out_span}
+foreach sign {-1 1} {
+    track $p_common [expr {$sign * [field cmtail_b x]}] [expr {$sign * [field cmfb_b x]}]
+}
+track $p_common [column cmfb_a 2] [column cmfb_b 0]
 
-# Common-mode feedback line from the sinks' gates down to the sense pairs
-riser $x_cmfb $t_cmfb $y_cmfb
-via via2 $x_cmfb $t_cmfb
+# Common-mode feedback lines from the sinks' gates down to the sense pairs
+risers $x_cmfb $p_common $y_cmfb
+foreach x [list -$x_cmfb $x_cmfb] {via via2 $x $p_common}
 
-# Top nodes from the loads up to both pairs' tracks and the tracking sources
-foreach {x tracks} [list $x_topp [list $t_topp $s_topp $nl_topp $nh_topp] \
-        $x_topn [list $t_topn $s_topn $nl_topn $nh_topn]] {
-    riser $x [lindex $tracks 0] [lindex $tracks end]
+# Top nodes from the loads up to both pairs' tracks and the tracking sources, each riser
+# running the same length as its partner
+foreach {x tracks} [list $x_topp [list $p_topp $s_top $nl_topp $nh_topp] \
+        $x_topn [list $p_topn $s_top $nl_topn $nh_topn]] {
+    riser $x $p_topp $nh_topn
     foreach y $tracks {via via2 $x $y}
 }
 
-# Tracking diode line from the tracking sources up to the mirror
-riser $x_ptrack $s_ptrack $n_ptrack
-via via2 $x_ptrack $n_ptrack
-via via2 $x_ptrack $s_ptrack
-
 # Outputs leave at the bottom edge, mirrored about the axis
-riser $x_outn 0.2 $m_outn
-via via2 $x_outn $m_outn
-via via2 $x_outn $t_outn
-riser $x_outp 0.2 $m_outp
-via via2 $x_outp $m_outp
-via via2 $x_outp $t_outp
+foreach {x tracks} [list $x_outn [list $p_outn $m_outn] $x_outp [list $p_outp $m_outp]] {
+    riser $x 0.2 $m_outp
+    foreach y $tracks {via via2 $x $y}
+}
 
-# Supply trunks, vdd left and vss right
-vline m3 -$trunk 0 $top 1.0
-vline m3 $trunk 0 $top 1.0
+# Supply trunks, vdd and ground on both sides
+foreach sign {-1 1} {
+    vline m3 [expr {$sign * $trunk}] 0 $top 1.0
+    vline m3 [expr {$sign * $trunk_vss}] 0 $top 1.0
+}
+
 # Tie the ring sides to the trunks at heights clear of other second-metal wires
-foreach y {3.0 12.0 36.0 67.3 73.3 85.3 91.3} {
-    via via1 -$edge $y
-    hline m2 $y -$trunk -$edge 0.36
-    via via2 -$trunk $y
+foreach y [list 3.0 [expr {$pc + 1.0}] [expr {$tracking + 1.0}] [expr {$pair_low - 4.0}] [expr {$pair_tap - 6.8}] \
+        [expr {$pair_tap + 5.2}] [expr {$pair_tap + 11.2}] [expr {$res_tap + 2.3}]] {
+    foreach sign {-1 1} {
+        via via1 [expr {$sign * $edge}] $y
+        hline m2 $y [expr {$sign * $edge}] [expr {$sign * $trunk}] 0.36
+        via via2 [expr {$sign * $trunk}] $y
+    }
 }
-foreach y [list 19.5 26.5 $tgn] {
-    via via1 $edge $y
-    hline m2 $y $edge $trunk 0.36
-    via via2 $trunk $y
+foreach y [list [expr {$nc - 1.1}] [expr {$sink + 1.7}] [expr {$mirror + 1.7}] $tgn] {
+    foreach sign {-1 1} {
+        via via1 [expr {$sign * $edge}] $y
+        hline m2 $y [expr {$sign * $edge}] [expr {$sign * $trunk_vss}] 0.36
+        via via2 [expr {$sign * $trunk_vss}] $y
+    }
 }
-foreach y [list $t_vdd $r_vdd] {via via2 -$trunk $y}
-foreach y [list $t_vss $m_vss] {via via2 $trunk $y}
 
 # Flatten, label the ports and write the layout
 flatten chop_core
@@ -872,7 +1001,7 @@ foreach {name y} [list phi1 [pad ntg1p] phi2 [pad ntg2p] phi1_b [pad ptg1p] phi2
     port_label $name m2 -$clock_end [expr {$y - 0.15}] [expr {-$clock_end + 0.5}] [expr {$y + 0.15}]
 }
 port_label vdd m3 [expr {-$trunk - 0.5}] 0 [expr {-$trunk + 0.5}] 0.5
-port_label vss m3 [expr {$trunk - 0.5}] 0 [expr {$trunk + 0.5}] 0.5
+port_label vss m3 [expr {-$trunk_vss - 0.5}] 0 [expr {-$trunk_vss + 0.5}] 0.5
 port_label pbias m3 [expr {$x_pbias - 0.2}] 0 [expr {$x_pbias + 0.2}] 0.5
 port_label vcn m3 [expr {$x_vcn - 0.2}] 0 [expr {$x_vcn + 0.2}] 0.5
 port_label vcp m3 [expr {$x_vcp - 0.2}] 0 [expr {$x_vcp + 0.2}] 0.5
