@@ -22,7 +22,10 @@ view.load_layer_props(layers)
 view.max_hier()
 view.zoom_fit()
 
-# Keep the picture small enough to commit
-print(f"plot: writing {png}")
-view.save_image_with_options(png, 1400, 930, 0, 0, 0, db.DBox(), False)
+# Size the picture to the core's outline, small enough to commit
+box = view.active_cellview().layout().top_cell().dbbox()
+height = 1000
+width = round(height * box.width() / box.height())
+print(f"plot: writing {png}, {width} x {height} pixels for {box.width():.1f} x {box.height():.1f} um")
+view.save_image_with_options(png, width, height, 0, 0, 0, db.DBox(), False)
 print(f"plot: {os.path.getsize(png) // 1024} kB")
