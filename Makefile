@@ -95,9 +95,11 @@ layout-png: layout
 crossings: layout $(PACKAGES)
 	$(PYTHON) corners/crossings.py
 
-# Offset over 100 seeds at 0.3 V at tt and slow_cold, at 0 V at fast_hot and at vdd at slow_cold, recorded in doc/offset_sweep.md
+# Offset over 100 seeds at 0.3 V at tt and slow_cold, at 0 V at fast_hot, and at vdd at slow_cold with
+# perfect clocks and with phase 1's falling edge 25 ns early, recorded in doc/offset_sweep.md
 sweep: layout $(PACKAGES)
-	$(PYTHON) corners/sweep.py --case tt --case slow_cold --case fast_hot:common=0 --case slow_cold:below_vdd=0
+	$(PYTHON) corners/sweep.py --case tt --case slow_cold --case fast_hot:common=0 --case slow_cold:below_vdd=0 \
+		--case slow_cold:below_vdd=0,skew=-25n
 
 # Offset and UGF over the input common mode at every corner, recorded in doc/common_mode.md
 common-mode: layout $(PACKAGES)

@@ -68,7 +68,8 @@ background.
 Two longer runs stay out of CI and record their results in doc/. `make crossings` runs each
 block's bench at the crossing corners of `corners/crossings.toml` (doc/crossings.md), and
 `make sweep` runs the offset bench over 100 seeds at 0.3 V at tt and slow_cold, at 0 V at
-fast_hot and at vdd at slow_cold (doc/offset_sweep.md and its histogram). `make common-mode` runs
+fast_hot, and at vdd at slow_cold twice, with perfect clocks and with phase 1's falling edge
+25 ns early (doc/offset_sweep.md and its histogram). `make common-mode` runs
 the offset bench (chopping) and the loop bench at every 0.1 V of input common mode and at vdd at
 the three corners (doc/common_mode.md and doc/common_mode.png). Both files are written by their scripts and are not edited by hand.
 
