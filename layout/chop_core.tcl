@@ -313,12 +313,19 @@ set pmos_lvt sky130_fd_pr__pfet_01v8_lvt
 # Tracking sources, width of one finger and finger count.
 # xtrackp and xtrackm share one size. The finger counts of xtrackd and xtrackn must be even,
 # so that the ptrack columns lie symmetric about the axis.
-set trackp_width 1
-set trackp_fingers 3
-set trackd_width 0.5
+set track_length 8
+set trackp_width 6.5
+set trackp_fingers 4
+set trackd_width 5
 set trackd_fingers 2
-set trackn_width 2
-set trackn_fingers 2
+
+# Mirror fingers, one width for xsteer, xntail and xtrackn so that both copies take their
+# current by finger count.
+# The fingers are 1 um wide because every device needs an even count to lie symmetric about
+# the axis, and 2 um fingers would give xntail nine.
+set mirror_width 1
+set mirror_length 4
+set trackn_fingers 4
 
 # Floorplan, mirrored about x = 0.
 # Each gm_stage net and its partner run on tracks of the same span, at mirrored places among
@@ -363,15 +370,20 @@ set sink [expr {$nc + 11.0}]
 set s_vdd [expr {$sink + 4.8}]
 set s_top [expr {$s_vdd + 0.8}]
 set s_ptrack [expr {$s_vdd + 1.6}]
-set tracking [expr {$s_vdd + 2.8}]
+set tracking [expr {$s_vdd + 1.8 + $trackp_width}]
 
-# Mirror and NMOS degeneration
+# Mirror in two rows with their gates facing, each row's tracks on its far side, and the NMOS
+# degeneration
 set n_vss [expr {$tracking + 4.5}]
 set n_ptrack [expr {$n_vss + 0.8}]
 set n_ntail [expr {$n_vss + 1.6}]
 set n_steer [expr {$n_vss + 2.4}]
-set mirror [expr {$n_vss + 4.0}]
-set nres_y [expr {$mirror + 5.7}]
+set mirror [expr {$n_vss + 3.5}]
+set mirror_high [expr {$mirror + 3.0}]
+set n_steer_high [expr {$mirror_high + 1.1}]
+set n_ntail_high [expr {$mirror_high + 1.9}]
+set n_vss_high [expr {$mirror_high + 2.7}]
+set nres_y [expr {$mirror_high + 7.0}]
 
 # NMOS pair, its tracks reflected about the line between its rows with each net swapped for its
 # partner, because the high row is the low row reflected with A and B swapped
@@ -659,7 +671,7 @@ set y [expr {$tail + 0.7}]
 foreach x [list -$x_steer $x_steer] {
     stack $x $y
     riser $x $n_steer $y
-    via via2 $x $n_steer
+    foreach y_steer [list $n_steer $n_steer_high] {via via2 $x $y_steer}
 }
 
 # Tracking sources
@@ -667,18 +679,19 @@ foreach x [list -$x_steer $x_steer] {
 puts "chop_core: tracking sources"
 
 # Place the tracking diode on the axis, xtrackp left and xtrackm right of it, their gate sides in line
-set pitch 4.29
+set pitch [expr {$track_length + 0.29}]
 set trackd_half [expr {$trackd_fingers * $pitch / 2.0}]
 set trackp_half [expr {$trackp_fingers * $pitch / 2.0}]
 set trackp_x [expr {$trackd_half + 0.69 + $trackp_half}]
 set track_dummy_x [expr {$trackp_x + $trackp_half + 0.69 + $pitch / 2.0}]
 set tracking_top [expr {$tracking + 0.5}]
 set y [expr {$tracking_top - $trackp_width / 2.0}]
-mos track_dummy_left $pmos_lvt $trackp_width 4 1 -$track_dummy_x $y top
-mos trackp $pmos_lvt $trackp_width 4 $trackp_fingers -$trackp_x $y top
-mos trackd $pmos_lvt $trackd_width 4 $trackd_fingers 0 [expr {$tracking_top - $trackd_width / 2.0}] top
-mos trackm $pmos_lvt $trackp_width 4 $trackp_fingers $trackp_x $y top
-mos track_dummy_right $pmos_lvt $trackp_width 4 1 $track_dummy_x $y top
+mos track_dummy_left $pmos_lvt $trackp_width $track_length 1 -$track_dummy_x $y top
+mos trackp $pmos_lvt $trackp_width $track_length $trackp_fingers -$trackp_x $y top
+mos trackd $pmos_lvt $trackd_width $track_length $trackd_fingers 0 \
+    [expr {$tracking_top - $trackd_width / 2.0}] top
+mos trackm $pmos_lvt $trackp_width $track_length $trackp_fingers $trackp_x $y top
+mos track_dummy_right $pmos_lvt $trackp_width $track_length 1 $track_dummy_x $y top
 for {set k 0} {$k <= $trackp_fingers} {incr k} {
     strap trackp $k [expr {$k % 2 ? $s_top : $s_vdd}]
     strap trackm $k [expr {($trackp_fingers - $k) % 2 ? $s_top : $s_vdd}]
@@ -697,59 +710,79 @@ set y [gates trackm 0 [expr {$trackp_fingers - 1}]]
 bridge trackp trackm $y
 for {set k 1} {$k <= $trackd_fingers} {incr k 2} {diode trackd $k}
 supply $s_vdd $trunk
+set outer_topp [column trackp 1]
 set inner_topp [column trackp [expr {$trackp_fingers - 1 + $trackp_fingers % 2}]]
-track $s_top $x_topp $inner_topp
-track $s_top [expr {-$inner_topp}] $x_topn
+track $s_top $x_topp $outer_topp $inner_topp
+track $s_top [expr {-$inner_topp}] [expr {-$outer_topp}] $x_topn
 track $s_ptrack [column trackd 1] [column trackd [expr {$trackd_fingers - 1}]]
 
 # NMOS mirror, tail degeneration and the NMOS rows
 
 puts "chop_core: NMOS rows"
 
-# Place the mirror as three groups, steer and ntail interleaved about the tracking branch in
-# the middle group, whose gate side lines up with the others'
-set side_fingers 8
-set trackn_half [expr {$trackn_fingers * $pitch / 2.0}]
-set side_x [expr {$trackn_half + 0.69 + $side_fingers * $pitch / 2.0}]
-set mirror_dummy_x [expr {$side_x + $side_fingers * $pitch / 2.0 + 0.69 + $pitch / 2.0}]
-set mirror_top [expr {$mirror + 1.0}]
-mos mirror_left $nmos 2 4 $side_fingers -$side_x $mirror top
-mos mirror_centre $nmos $trackn_width 4 $trackn_fingers 0 [expr {$mirror_top - $trackn_width / 2.0}] top
-mos mirror_right $nmos 2 4 $side_fingers $side_x $mirror top
-mos mirror_dummy_left $nmos 2 4 1 -$mirror_dummy_x $mirror top
-mos mirror_dummy_right $nmos 2 4 1 $mirror_dummy_x $mirror top
-set drains [list $n_ntail $n_steer $n_ntail $n_steer]
-for {set k 0} {$k <= $side_fingers} {incr k} {
-    if {$k % 2 == 0} {
-        set net $n_vss
-    } else {
-        set net [lindex $drains [expr {$k / 2}]]
+# Place the mirror in two rows of three groups with a dummy at each end. The low row's middle
+# group is the tracking branch and the high row's holds two ntail fingers on the axis. The side
+# groups interleave steer and ntail alike in both rows.
+set pitch [expr {$mirror_length + 0.29}]
+set side_fingers 10
+set drains {steer ntail steer ntail steer}
+set rows [list \
+    low $mirror top $trackn_fingers ptrack \
+        [dict create vss $n_vss steer $n_steer ntail $n_ntail ptrack $n_ptrack] \
+    high $mirror_high bottom 2 ntail \
+        [dict create vss $n_vss_high steer $n_steer_high ntail $n_ntail_high]]
+foreach {row y side centre_fingers centre_net tracks} $rows {
+    set side_x [expr {($centre_fingers + $side_fingers) * $pitch / 2.0 + 0.69}]
+    set dummy_x [expr {$side_x + ($side_fingers + 1) * $pitch / 2.0 + 0.69}]
+    foreach {part x nf} [list dummy_left -$dummy_x 1 left -$side_x $side_fingers \
+            centre 0 $centre_fingers right $side_x $side_fingers dummy_right $dummy_x 1] {
+        mos mirror_${row}_$part $nmos $mirror_width $mirror_length $nf $x $y $side
     }
-    strap mirror_left $k $net
-    strap mirror_right [expr {$side_fingers - $k}] $net
-}
-for {set k 0} {$k <= $trackn_fingers} {incr k} {
-    strap mirror_centre $k [expr {$k % 2 ? $n_ptrack : $n_vss}]
-}
-foreach name {mirror_dummy_left mirror_dummy_right} {
-    tie $name
-    strap $name 0 $n_vss
-    strap $name 1 $n_vss
+
+    # Strap sources to the row's ground track and drains to their own
+    for {set k 0} {$k <= $side_fingers} {incr k} {
+        set net [expr {$k % 2 ? [lindex $drains [expr {$k / 2}]] : "vss"}]
+        strap mirror_${row}_left $k [dict get $tracks $net]
+        strap mirror_${row}_right [expr {$side_fingers - $k}] [dict get $tracks $net]
+    }
+    for {set k 0} {$k <= $centre_fingers} {incr k} {
+        strap mirror_${row}_centre $k [dict get $tracks [expr {$k % 2 ? $centre_net : "vss"}]]
+    }
+    foreach part {dummy_left dummy_right} {
+        tie mirror_${row}_$part
+        strap mirror_${row}_$part 0 [dict get $tracks vss]
+        strap mirror_${row}_$part 1 [dict get $tracks vss]
+    }
+
+    # Join the row's gates
+    foreach part {left centre right} {
+        set gate_y($row) [gates mirror_${row}_$part 0 [expr {[field mirror_${row}_$part nf] - 1}]]
+    }
+    bridge mirror_${row}_left mirror_${row}_right $gate_y($row)
 }
 
-# Short the mirror's gates to a steer column on each side
-gates mirror_left 0 [expr {$side_fingers - 1}]
-gates mirror_centre 0 [expr {$trackn_fingers - 1}]
-set y [gates mirror_right 0 [expr {$side_fingers - 1}]]
-bridge mirror_left mirror_right $y
-foreach x [list [column mirror_left 7] [column mirror_right 1]] {
-    via via1 $x $y
-    vline m2 $x $y $n_steer 0.26
+# Join the rows' gate strips on the axis and under each high side group, and short them to
+# the innermost steer column on each side
+set low_pad [pad mirror_low_centre]
+set high_pad [pad mirror_high_centre]
+foreach x [list [expr {-[field mirror_high_right x]}] 0 [field mirror_high_right x]] {
+    rect m1 [expr {$x - 0.5}] $low_pad [expr {$x + 0.5}] $high_pad
 }
+foreach x [list [column mirror_low_left [expr {$side_fingers - 1}]] [column mirror_low_right 1]] {
+    via via1 $x $gate_y(low)
+    vline m2 $x $gate_y(low) $n_steer 0.26
+}
+
+# Run each row's tracks over its steer and ntail columns out to the risers
 supply $n_vss $trunk_vss
-track $n_ptrack [column mirror_centre 1] [column mirror_centre [expr {$trackn_fingers - 1}]]
+supply $n_vss_high $trunk_vss
+track $n_ptrack [column mirror_low_centre 1] [column mirror_low_centre [expr {$trackn_fingers - 1}]]
 track $n_ntail -$x_dtail $x_dtail
-track $n_steer -$x_steer $x_steer
+track $n_steer -$x_steer $x_steer [column mirror_low_left 1] [column mirror_low_right [expr {$side_fingers - 1}]]
+track $n_steer_high -$x_steer $x_steer [column mirror_high_left 1] \
+    [column mirror_high_right [expr {$side_fingers - 1}]]
+track $n_ntail_high -$x_ntail $x_ntail [column mirror_high_left 3] \
+    [column mirror_high_right [expr {$side_fingers - 3}]]
 
 # Tracking diode line from the tracking sources up to the mirror, on the axis
 riser 0 $s_ptrack $n_ptrack
@@ -757,7 +790,16 @@ foreach y [list $s_ptrack $n_ptrack] {via via2 0 $y}
 
 # Lay the NMOS pair's resistors on the axis between the mirror and the pair, drawn as the
 # PMOS pair's are: the upper strip xndegp, the lower xndegn
-place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 24.8 nx 4 guard 0] ndegeneration 0 $nres_y 90
+place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 18.6 nx 4 guard 0] ndegeneration 0 $nres_y 90
+
+# Run each strip end out on first metal to its riser.
+# The strips end in contacts from 9.245 to 11.35 um off the centre, inside the risers, which
+# stay where the PMOS degeneration's are.
+foreach {x y} [list $x_nsourcep [expr {$nres_y + 0.945}] $x_nsourcen [expr {$nres_y - 0.945}] \
+        [expr {-$x_ntail}] [expr {$nres_y + 0.945}] $x_ntail [expr {$nres_y - 0.945}]] {
+    set sign [expr {$x > 0 ? 1 : -1}]
+    rect m1 [expr {$sign * 11.0}] [expr {$y - 0.2}] [expr {$x + $sign * 0.2}] [expr {$y + 0.2}]
+}
 
 # Short each dummy end to end and tie it to the ring on both sides
 foreach sign {-1 1} {
@@ -775,7 +817,9 @@ risers $x_nsourcep $strip_bottom [expr {$npair_high + 2.7}]
 risers $x_ntail $n_ntail $strip_top
 foreach y [list $nl_sourcep $nh_sourcep] {via via2 $x_nsourcep $y}
 foreach y [list $nl_sourcen $nh_sourcen] {via via2 $x_nsourcen $y}
-foreach x [list $x_ntail -$x_ntail] {via via2 $x $n_ntail}
+foreach x [list $x_ntail -$x_ntail] {
+    foreach y [list $n_ntail $n_ntail_high] {via via2 $x $y}
+}
 
 # Join each source end to its clamp along the resistors' axis
 foreach {x clamp} [list $x_nsourcep $x_dnsourcep $x_nsourcen $x_dnsourcen] {
@@ -857,11 +901,14 @@ foreach y [list $m_foldn $l_foldn $h_foldn] {via via2 $x_foldn $y}
 
 puts "chop_core: PMOS rows"
 
-abba pcasc $pmos_lvt 2 2 2 $pc top
-abba_straps pcasc [list $p_topp $p_outn] [list $p_topn $p_outp] $p_vdd_high \
+# The dummies stay 2 um long, so that the row keeps clear of the sense pairs.
+abba pcasc $pmos_lvt 2 4 1 $pc top 2
+# Strap the outer groups drain first, so that each top node faces its partner and each output
+# a dummy, as the two-finger groups did.
+abba_straps pcasc [list $p_outn $p_topp] [list $p_topn $p_outp] $p_vdd_high \
     [dict create $p_topn $p_topp $p_outp $p_outn]
 set y [abba_gates pcasc]
-set x [gate pcasc_b_right 1]
+set x [gate pcasc_b_right 0]
 foreach x [list -$x $x] {
     stack $x $y
     riser $x $y $t_vcp
