@@ -793,8 +793,8 @@ foreach y [list $s_ptrack $n_ptrack] {via via2 0 $y}
 place [generate sky130_fd_pr__res_xhigh_po_1p41 w 1.41 l 18.6 nx 4 guard 0] ndegeneration 0 $nres_y 90
 
 # Run each strip end out on first metal to its riser.
-# The strips end in contacts from 9.245 to 11.35 um off the centre, inside the risers, which
-# stay where the PMOS degeneration's are.
+# The strips end in contacts 9.245 to 11.35 um off the centre, short of the risers, which keep
+# the places of the PMOS degeneration's.
 foreach {x y} [list $x_nsourcep [expr {$nres_y + 0.945}] $x_nsourcen [expr {$nres_y - 0.945}] \
         [expr {-$x_ntail}] [expr {$nres_y + 0.945}] $x_ntail [expr {$nres_y - 0.945}]] {
     set sign [expr {$x > 0 ? 1 : -1}]
@@ -901,10 +901,10 @@ foreach y [list $m_foldn $l_foldn $h_foldn] {via via2 $x_foldn $y}
 
 puts "chop_core: PMOS rows"
 
-# The dummies stay 2 um long, so that the row keeps clear of the sense pairs.
+# The dummies are 2 um long, so that the row keeps clear of the sense pairs.
 abba pcasc $pmos_lvt 2 4 1 $pc top 2
 # Strap the outer groups drain first, so that each top node faces its partner and each output
-# a dummy, as the two-finger groups did.
+# a dummy.
 abba_straps pcasc [list $p_outn $p_topp] [list $p_topn $p_outp] $p_vdd_high \
     [dict create $p_topn $p_topp $p_outp $p_outn]
 set y [abba_gates pcasc]
