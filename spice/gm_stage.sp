@@ -22,7 +22,7 @@ xpairn foldn gaten sourcen vdd sky130_fd_pr__pfet_01v8_lvt w=113 l=11.3 ad=32.77
 
 * Steer the tail to the NMOS pair near vdd
 xswitch steer vsw tail vdd sky130_fd_pr__pfet_01v8_lvt w=5.4 l=4 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ same current density at half the tail as the vsw diode, so the tail splits evenly when it sits 0.25 V below vdd
-xsteer steer steer vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ takes the switched current, in the 2 um fingers of the NMOS tail and the tracking branch, so that both copy it by finger count
+xsteer steer steer vss vss sky130_fd_pr__nfet_01v8 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ takes the switched current, in the 1 um fingers of the NMOS tail and the tracking branch, so that both copy it by finger count
 xntail ntail steer vss vss sky130_fd_pr__nfet_01v8 w=18 l=4 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ NMOS tail at 0.75 of the switched current, to keep the current drawn afresh from vdd small. The shorter NMOS degeneration restores gm3
 xtrackn ptrack steer vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a sixth of the switched current into the tracking diode
 xtrackd ptrack ptrack vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tracking diode at its copies' current density
