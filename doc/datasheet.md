@@ -164,18 +164,22 @@ fast_hot for 0 V and at slow_cold for vdd. chop_in_ron runs the schematic of cho
 
 ## Supply current over the input common mode
 
-The supply row binds at 0.3 V input at tt. Above the hand-over the tracking diodes and sources
-draw current of their own, so the supply rises with the input near vdd:
+Above the hand-over the tracking diodes and sources of both stages draw current of their own, so
+the supply rises with the input toward vdd. The tracking sources carry the NMOS pairs' share and
+a small margin, so the supply stays under 26 uA at tt over the whole input range, which the row
+supply_common_mode checks:
 
 | input common mode | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | 0 V | 20.4 uA | 14.3 uA | 27.5 uA |
 | 0.3 V | 20.3 uA | 14.3 uA | 27.4 uA |
-| vdd | 28.7 uA | 19.6 uA | 39.2 uA |
+| hand-over, 0.8 V below vdd | 22.5 uA | 16.7 uA | 29.4 uA |
+| vdd | 25.1 uA | 17.3 uA | 34.1 uA |
 
 Transistors, chop_core extracted, from the supply bench (gain 100, chopping, mean over four whole
 chop periods), run with `signoff sim signoff/crisp_chop.toml supply --corner CORNER --at
-common=0,0.3 --at below_vdd=-1` and `--at common=0.3 --at below_vdd=0` on 2026-12-23.
+common=0,0.3 --at below_vdd=-1,0.8,0 --samples 0` on 2026-12-24. The specification gives the
+supply at tt only, so the slow_cold and fast_hot columns carry no limit.
 
 ## Input common-mode range and bias current
 
@@ -315,9 +319,9 @@ The picture is drawn by `make layout-png` (layout/plot.py) from the GDS that
 | integrator | 6 uA |
 
 These are the design currents at 0.3 V input at tt. The supply row measures 20.3 uA there while
-chopping. With the input at vdd each stage adds a tracking diode and two tracking sources, which
-feed the NMOS pair through its tail copy, about 6 uA in the input stage and 5 uA in the gm stage
-by design; the table above gives the measured supply.
+chopping. With the input at vdd each stage adds a tracking diode and two tracking sources, sized for
+the NMOS pair's share of the tail and a small margin. Together they add 4.8 uA at tt (the supply
+table above).
 
 ## Area
 
@@ -345,8 +349,6 @@ figures rest on.
   settling rows hold at 0 V, 0.3 V and vdd input at every corner.
 - The offset depends on the spacing of phi1's and phi2's falling edges through the gm stage's own
   offset (see Clocking it). The ripple-reduction loop that nulls that offset is not yet built.
-- The supply exceeds the specification's 26 uA at tt with the input above the hand-over (28.7 uA
-  at vdd). The specification's supply row binds at 0.3 V.
 - ngspice drops res_xhigh_po's temperature coefficient, so the gm stage's degeneration does not
   drift in simulation as it will in silicon.
 - With the choppers swapping Cp, the chopped path's low-frequency gain over the wideband path
