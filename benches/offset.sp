@@ -23,7 +23,10 @@ set rail_core = xdut.xcore
 
 * Keep only what the figures and the checks need
 save v(phi1) v(sig) v(inp) v(inn) v(out) v(xdut.xcore.tail) v(xdut.xcore.sourcep) v(xdut.xcore.sourcen) v(xdut.xcore.ntail) v(xdut.xcore.nsourcep) v(xdut.xcore.nsourcen) v(vdd)
-tran 20n 2m
+
+* Run for 2 ms, because the doublet's slow tail at slow_cold needs it (doc/offset_window.md).
+* Limit the step to 100 ns only. The sources' breakpoints still resolve every clock edge.
+tran 100n 2m
 
 * Refuse a false operating point
 .include rail_check.sp
