@@ -437,17 +437,86 @@ chop_core extracted) and from the sign-off run named above.
      - Minor. At ff, 1.62 V, 85 C with the input at vdd, the gain ratio reads 1849 against the
        plan's 2000 (gm3 R3 1658), because the gm stage's fold nodes sit near the sinks' triode
        edge there.
-     - None; listed. The offset at that crossing with the input at vdd reads 1.47 uV on nominal
-       devices, and the ratio divides a 3 mV wideband offset to 1.6 uV.
-     - Row ``gain_ratio_common_mode`` at the three sign-off corners (2466 worst); the crossing
-       record.
+     - Mended as T4 below.
+     - Rows ``gain_ratio_common_mode_low_supply`` and ``gm3_r3_common_mode_low_supply``.
    * - L1
      - Minor. With nominal devices the redrawn core leaves 0.9 mV to 1.3 mV of ripple at the
        chopping frequency, against 0.008 mV for the core drawn before. The extracted core's
        capacitances are not symmetric about its axis (for example 15.4 fF from foldp to vss
        against 8.8 fF from foldn, and 18.2 fF from gatep to sourcep against 16.1 fF from gaten to
        sourcen); which of them sets the ripple was not traced.
-     - None in this change. The ripple row is a stretch row and reads 3.46 mV worst over the
-       seeds, against 5.74 mV before; the ripple-reduction loop and a symmetric redraw are the
-       fixes.
-     - Ripple row (stretch); the offset runs' ``ripple_mvpp`` on nominal devices.
+     - Mended as T5 below.
+     - Rows ``ripple_ground`` and ``ripple_top``.
+
+Review of the rail-to-rail design as landed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fresh reviewer ran the landed rail-to-rail design on a clone with chop_core extracted and
+found the cases T1 to T6. Their failing figures come from main at that landing. Unless a row
+names another run, the figures after the fix come from the sign-off run of 2026-12-24
+(``make signoff``), with chop_core extracted from its layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - Serious. At tt the supply read 20.3 uA at 0.3 V, 24.3 uA at the hand-over and 28.7 uA
+       with the input at vdd, against 26 uA. In both stages the switched tail fed a tracking
+       diode at 0.25 and two tracking top sources at 0.75 of the switched current, all drawn
+       afresh from vdd (39.2 uA at fast_hot).
+     - The tracking sources carry the NMOS pair's share and a small margin alone. In the gm
+       stage the NMOS tail takes 0.75 of the switched current, the tracking diode a sixth, and
+       each top source 0.41 against the 0.39 that its NMOS device draws, long (8 um) for output
+       resistance and wide for headroom, with the NMOS degeneration shortened to hold gm3. In
+       the input stage the tracking diode takes 0.073 of the switched current and each source
+       0.41 against 0.42. The supply reads 20.4 uA at 0 V, 22.5 uA at the hand-over and
+       25.1 uA at vdd at tt (34.1 uA at vdd at fast_hot, which carries no limit).
+     - Row ``supply_common_mode``; the datasheet's supply table.
+   * - T2
+     - Minor. At slow_cold the offset and settle benches found their operating point only
+       through ngspice's transient fallback (23 runs of the sign-off), and the integrator was
+       still moving when it handed over.
+     - Dynamic gmin stepping runs ahead of source stepping (``gminsteps=1`` in both
+       configurations). The clamp diodes on the gm stage's degenerated nodes bound them below
+       vss, and the rail check of every bench still refuses a point outside the rails: a
+       scratch copy of the slow_cold loop deck with the gm stage's tail held at -5 V stopped
+       with the rail check's error and printed no figure.
+     - The sign-off run's logs, in which every run completed dynamic gmin stepping and none
+       started from the transient fallback. Every other bench of the configuration and of
+       corners/characterize.toml was also run once at slow_cold on nominal devices, on an
+       interim chop_core layout, with no fallback.
+   * - T3
+     - Minor. At fast_hot with the input at vdd ten seeds gave up to 12.2 mVpp of ripple,
+       while the datasheet quoted the ripple from 0.3 V seeds alone.
+     - The ripple is quoted at vdd from the seeds that offset_top_seeds runs. The
+       ripple-reduction loop is the fix of the ripple itself.
+     - Stretch row ``ripple_top_seeds``; the datasheet's ripple table.
+   * - T4
+     - Minor. At ff, 1.62 V, 85 C with the input at vdd the gain ratio read 1849 against 2000
+       and gm3 R3 1658, with the gm stage's fold nodes near the sinks' triode edge (C7).
+     - The PMOS cascodes are narrow and long (4 um by 4 um), so their Vsg lifts the top node
+       and leaves the NMOS pair headroom at vdd in, and the shorter NMOS degeneration holds
+       gm3 on the smaller NMOS tail.
+     - Rows ``gain_ratio_common_mode_low_supply`` and ``gm3_r3_common_mode_low_supply`` at
+       every corner.
+   * - T5
+     - Minor. The redrawn chop_core left 0.9 to 1.3 mV of ripple on nominal devices, because
+       its extracted nets were not mirror images (15.4 fF from foldp to vss against 8.8 fF
+       from foldn, L1).
+     - chop_core is drawn mirror-symmetric about its axis, with the clock wires shielded from
+       pbias and each wire's clock crossings balanced. The extracted pairs now match within
+       about 1 % (foldp 16.48 fF to vss against foldn 16.30 fF).
+     - Rows ``ripple_ground`` and ``ripple_top``; chop_core's own sign-off (DRC, LVS, cp and
+       its layout fault).
+   * - T6
+     - Minor. The offset bench's 66 chopped runs took about two thirds of the sign-off's 178
+       CPU-minutes, so CI took 25 minutes on a quiet 8-core machine.
+     - A shorter run does not settle, because the doublet's tail at slow_cold needs most of
+       the 2 ms. The step limit rises from 20 ns to 100 ns instead, which moves no offset by
+       more than 0.01 uV and no ripple by more than 0.001 mV on 18 runs (doc/offset_window.md).
+     - The CI time recorded in the README.

@@ -49,7 +49,7 @@ ripple columns give the worst of ten mismatch seeds. Corners are tt (1.8 V, 27 C
 
 <!-- results table: written by crisp_chop/tables.py from build/signoff/crisp_chop/spec/values.csv; do not edit -->
 
-Sign-off run of 2026-12-23, verdict PASS. Each corner column gives the worst value over that
+Sign-off run of 2026-12-24, verdict PASS. Each corner column gives the worst value over that
 corner's mismatch samples and bench settings, the one nearest the limit. In the View column,
 schematic means that at least one of the bench's blocks ran from its schematic, and as
 configured that each ran from its layout where it has one. Run `make tables` after `make
@@ -58,57 +58,63 @@ signoff` to bring the table up to date.
 | Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
 | supply_current | at most 26 | 20.3 | not required | not required | uA | schematic | met |
-| offset | at most 30 | 2.22 | 2.57 | 2.21 | uV | schematic | met |
+| offset | at most 30 | 2.48 | 3.82 | 1.91 | uV | schematic | met |
 | ugf | at least 150 | 272 | 194 | 368 | kHz | schematic | met |
 | phase_margin | at least 50 | 78.1 | 78.6 | 75.6 | deg | schematic | met |
-| settling | at most 1000 | 570 | 630 | 482 | us | schematic | met |
-| model_settling | at most 15 | 0.731 | 3.14 | 2.86 | % | schematic | met |
-| gain_100 | at most 0.1 | 0.00199 | not required | not required | % | schematic | met |
-| gain_10 | at most 0.1 | 0.000221 | 0.00735 | 0.000200 | % | schematic | met |
-| integrator_pm | at least 60 | 65.3 | 69.5 | 61.6 | deg | schematic | met |
+| settling | at most 1000 | 568 | 627 | 481 | us | schematic | met |
+| model_settling | at most 15 | 0.406 | 3.45 | 2.69 | % | schematic | met |
+| gain_100 | at most 0.1 | 0.00954 | not required | not required | % | schematic | met |
+| gain_10 | at most 0.1 | 0.000413 | 0.000143 | 0.000420 | % | schematic | met |
+| integrator_pm | at least 60 | 65.4 | 69.6 | 61.8 | deg | schematic | met |
 | cmfb_pm | at least 60 | 93.9 | 96.8 | 92.1 | deg | schematic | met |
-| startup | at most 100 | 6.66 | 21.9 | 5.08 | us | schematic | met |
-| ripple (stretch) | at most 2 | 2.19 | 1.38 | 3.46 | mV | schematic | stretch missed |
-| noise (stretch) | at most 80 | 129 | 130 | 122 | nV/rtHz | schematic | stretch missed |
+| startup | at most 100 | 6.55 | 21.7 | 4.56 | us | schematic | met |
+| ripple (stretch) | at most 2 | 1.98 | 1.26 | 3.34 | mV | schematic | stretch missed |
+| noise (stretch) | at most 80 | 129 | 130 | 121 | nV/rtHz | schematic | stretch missed |
 
 The model against the transistors, gain 10, 50 mV step (model bench of the same run; the model's parameters come from block runs at each corner with chop_core extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model settling time (us) | 565 | 650 | 468 |
-| transistors' settling time (us) | 570 | 630 | 482 |
-| difference (%) | 0.731 | 3.14 | 2.86 |
+| model settling time (us) | 565 | 649 | 468 |
+| transistors' settling time (us) | 568 | 627 | 481 |
+| difference (%) | 0.406 | 3.45 | 2.69 |
 
 The project's own rows, which hold the budgets between the blocks:
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| gain_ratio | at least 2000 | 7554 | 8064 | 6430 | - | schematic | met |
-| gm3_r3 | at least 1500 | 6981 | 6992 | 6289 | - | schematic | met |
-| cp | at most 75 | 37.8 | 38.2 | 37.4 | fF | schematic | met |
-| gain_ratio_low_supply | at least 2000 | 7246 | 8064 | 5871 | - | schematic | met |
-| gm3_r3_low_supply | at least 1500 | 6671 | 6992 | 5715 | - | schematic | met |
-| offset_ground | at most 30 | 0.382 | 0.395 | 0.473 | uV | schematic | met |
-| offset_top | at most 30 | 0.808 | 0.711 | 1.14 | uV | schematic | met |
-| offset_ground_seeds | at most 30 | not required | not required | 2.53 | uV | schematic | met |
-| offset_top_seeds | at most 30 | not required | 7.11 | not required | uV | schematic | met |
+| gain_ratio | at least 2000 | 7388 | 7910 | 6358 | - | schematic | met |
+| gm3_r3 | at least 1500 | 6828 | 6853 | 6219 | - | schematic | met |
+| cp | at most 75 | 44.7 | 45.3 | 44.2 | fF | schematic | met |
+| gain_ratio_low_supply | at least 2000 | 7094 | 7910 | 5800 | - | schematic | met |
+| gm3_r3_low_supply | at least 1500 | 6531 | 6853 | 5649 | - | schematic | met |
+| offset_ground | at most 30 | 0.427 | 0.440 | 0.526 | uV | schematic | met |
+| offset_top | at most 30 | 0.449 | 0.412 | 0.684 | uV | schematic | met |
+| offset_ground_seeds | at most 30 | not required | not required | 2.13 | uV | schematic | met |
+| offset_top_seeds | at most 30 | not required | 3.16 | not required | uV | schematic | met |
+| ripple_top_seeds (stretch) | at most 2 | not required | 1.79 | not required | mV | schematic | met |
 | ugf_ground | at least 150 | 272 | 195 | 365 | kHz | schematic | met |
-| ugf_handover | at least 150 | 286 | 198 | 379 | kHz | schematic | met |
-| ugf_top | at least 150 | 279 | 201 | 356 | kHz | schematic | met |
+| ugf_handover | at least 150 | 284 | 198 | 378 | kHz | schematic | met |
+| ugf_top | at least 150 | 283 | 200 | 369 | kHz | schematic | met |
 | phase_margin_ground | at least 50 | 75.5 | 75.3 | 73.4 | deg | schematic | met |
-| phase_margin_handover | at least 50 | 82.4 | 82.8 | 80.4 | deg | schematic | met |
-| phase_margin_top | at least 50 | 87.6 | 87.9 | 86.2 | deg | schematic | met |
-| ugf_top_seeds | at least 150 | not required | 174 | not required | kHz | schematic | met |
-| phase_margin_top_seeds | at least 50 | not required | 82.8 | not required | deg | schematic | met |
-| gm3_r3_common_mode | at least 1500 | 2535 | 2373 | 2245 | - | schematic | met |
-| gain_ratio_common_mode | at least 2000 | 2817 | 2785 | 2466 | - | schematic | met |
+| phase_margin_handover | at least 50 | 82.1 | 82.3 | 80.1 | deg | schematic | met |
+| phase_margin_top | at least 50 | 86.4 | 86.8 | 84.8 | deg | schematic | met |
+| ugf_top_seeds | at least 150 | not required | 177 | not required | kHz | schematic | met |
+| phase_margin_top_seeds | at least 50 | not required | 84.8 | not required | deg | schematic | met |
+| gm3_r3_common_mode | at least 1500 | 6675 | 6845 | 4309 | - | schematic | met |
+| gain_ratio_common_mode | at least 2000 | 7098 | 7708 | 4360 | - | schematic | met |
 | fz_common_mode | 700 to 3000 | 980 | 905 | 1139 | Hz | schematic | met |
-| settling_ground | at most 1000 | 560 | 618 | 473 | us | schematic | met |
-| settling_top | at most 1000 | 544 | 644 | 482 | us | schematic | met |
-| buffer_phase_margin | at least 50 | not required | not required | 74.6 | deg | schematic | met |
+| supply_common_mode | at most 26 | 25.1 | not required | not required | uA | schematic | met |
+| gain_ratio_common_mode_low_supply | at least 2000 | 6770 | 7708 | 2815 | - | schematic | met |
+| gm3_r3_common_mode_low_supply | at least 1500 | 6347 | 6845 | 2757 | - | schematic | met |
+| ripple_ground | at most 0.1 | 0.00473 | 0.00465 | 0.00669 | mV | schematic | met |
+| ripple_top | at most 0.1 | 0.00504 | 0.00511 | 0.00426 | mV | schematic | met |
+| settling_ground | at most 1000 | 558 | 615 | 472 | us | schematic | met |
+| settling_top | at most 1000 | 546 | 645 | 475 | us | schematic | met |
+| buffer_phase_margin | at least 50 | not required | not required | 74.2 | deg | schematic | met |
 | chop_in_ron | at most 50 | 8.35 | 28.1 | 5.39 | kohm | as configured | met |
-| offset_skew | at most 30 | 3.26 | not required | not required | uV | schematic | met |
-| fz | at least 700 | 979 | 907 | 1155 | Hz | schematic | met |
+| offset_skew | at most 30 | 2.62 | not required | not required | uV | schematic | met |
+| fz | at least 700 | 979 | 906 | 1155 | Hz | schematic | met |
 | rz_tempco | at least 300 | 496 | not required | not required | ppm/K | as configured | met |
 
 <!-- end of results table -->
@@ -125,15 +131,16 @@ those three points, settling at 0 V and at vdd, the unity-gain buffer's phase ma
 chopper's on-resistance and the offset with the clock edges 25 ns late. chop_in_ron runs the
 schematic of chop_in, which is the part of the drawn chop_core whose devices it measures.
 
-chop_core is drawn by `layout/chop_core.tcl` from the kit's device generators. Its own sign-off
-(`signoff run signoff/chop_core.toml`, 2026-12-23) finds no DRC error in the kit's KLayout deck or
-Magic's full rules, matches LVS, and reads Cp at 37.4 to 38.2 fF on the extracted core. It
-measures 126.6 um by 117.2 um, 14,838 um2 (not a specification figure). The picture is
-doc/chop_core_layout.png. Both configurations ended SIGNOFF PASS in that run, and
-`signoff/pending` is empty.
+chop_core is drawn by `layout/chop_core.tcl` from the kit's device generators, mirror-symmetric
+about its vertical axis, so that each gm-stage net and its mirror carry the same wiring. Its own
+sign-off (`signoff run signoff/chop_core.toml` in `make signoff`, 2026-12-24) finds no DRC error
+in the kit's KLayout deck or Magic's full rules, matches LVS, and reads Cp at 44.2 to 45.3 fF on
+the extracted core. It measures 130.2 um by 146.8 um, 19,113 um2 (not a specification figure).
+The picture is doc/chop_core_layout.png. Both configurations ended SIGNOFF PASS in that run, no
+operating point fell back to ngspice's transient start, and `signoff/pending` is empty.
 
 The real-number model, model/crisp_chop.sv, takes its parameters from block runs at each corner
-and settles within 0.7 %, 3.1 % and 2.9 % of the transistors at tt, slow_cold and fast_hot (the
+and settles within 0.4 %, 3.5 % and 2.7 % of the transistors at tt, slow_cold and fast_hot (the
 model_settling row above). `make spectrum` runs it for one second at tt and writes its output
 spectrum (doc/spectrum.png, doc/spectrum.md). The datasheet, doc/datasheet.md, gives how to
 connect and clock the amplifier, every figure above, and the figures an integrator needs beside
@@ -144,18 +151,21 @@ bias current, into doc/common_mode.md and doc/common_mode.png.
 
 The crossing corners (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and the passives crossed
 against the transistors) are run outside CI by `make crossings` and recorded in
-doc/crossings.md, once on nominal devices at 0.3 V, at 0 V, near the hand-over and at vdd. Every
-binding row of the specification that those benches measure is met there, and the offset reads
-at most 1.5 uV at every crossing and common mode. Two of the project's own budgets are missed
-there and listed in doc/design_review.rst: fz reads 690 Hz at 0 V at ff with high passives
-(against 700 Hz), and the gain ratio reads 1849 with the input at vdd at ff, 1.62 V, 85 C
-(against 2000). The supply row, which binds at tt only, reads more than 26 uA at some crossings.
-`make sweep` runs the offset bench over 100 mismatch seeds in four cases, tt and slow_cold at
-0.3 V, fast_hot at 0 V and slow_cold at vdd (the run that ended 2026-12-24, chop_core
-extracted; doc/offset_sweep.md, doc/offset_histogram.png). Every seed gave a figure and the
-worst offset reads 6.2, 8.3, 6.9 and 16.0 uV. The spread is widest at vdd at slow_cold (sigma
-4.6 uV against 1.3 to 1.7 uV in the other cases), which is also where the chopped path's gain
-ratio is lowest. The worst ripple over those seeds reads 9.1 mV, against the stretch row's 2 mV.
+doc/crossings.md, once on nominal devices at 0.3 V, at 0 V, near the hand-over and at vdd. That
+record was made on 2026-12-23, before the tracking sources were resized, and has not been rerun
+since. Every binding row of the specification that those benches measure was met there, and the
+offset read at most 1.5 uV at every crossing and common mode. Two of the project's own budgets
+were missed there and are listed in doc/design_review.rst: fz read 690 Hz at 0 V at ff with high
+passives (against 700 Hz), and the gain ratio read 1849 with the input at vdd at ff, 1.62 V, 85 C
+(against 2000). That second crossing is now the fast_hot column of the row
+gain_ratio_common_mode_low_supply, which reads 2815 in the sign-off run above.
+`make sweep` runs the offset bench over 100 mismatch seeds in five cases, tt and slow_cold at
+0.3 V, fast_hot at 0 V, and slow_cold at vdd with perfect clocks and with phase 1's falling edge
+25 ns early (the run that ended 2026-12-24 at 08:15 UTC, chop_core extracted; doc/offset_sweep.md,
+doc/offset_histogram.png). Every seed gave a figure and the worst offset reads 4.5, 5.7, 4.6,
+4.6 and 8.9 uV. The early edge widens the spread at vdd from a sigma of 1.2 uV to 2.1 uV, through
+the gm stage's own offset (see the datasheet's Clocking it). The worst ripple over those seeds
+reads 5.6 mV, against the stretch row's 2 mV.
 
 ## Ports
 

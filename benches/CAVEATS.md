@@ -30,10 +30,10 @@ sets.
   gm3 more near the hand-over, which the model does not follow.
 - The datasheet benches in corners/characterize.toml take the input common mode from `common`
   alone and ignore `below_vdd`.
-- At slow_cold the offset and settle benches find their starting operating point only through
-  ngspice's transient fallback, after gmin and source stepping fail; signoff notes this for both
-  benches. In the CI run of 2026-12-24 (`.ci/run` on a clean clone) it held for 23 runs, all at
-  slow_cold: the offset bench's ten seeds at 0.3 V (not its nominal run), its nominal run at 0 V,
-  its nominal run and eight of ten seeds at vdd, and the settle bench at 0.3 V, 0 V and vdd. The offset bench reads its figures from 1 ms to 2 ms and the settle bench
-  steps at 400 us, each after the loop has run from that start, and the rail check covers the
-  whole run; the starting point itself is not a figure. Its cause is not yet found.
+- ngspice's direct iteration finds no operating point of the whole amplifier at any corner, and
+  source stepping alone failed at slow_cold, where the offset and settle benches then started
+  from the transient fallback. Both configurations therefore run dynamic gmin stepping first
+  (`options = "gminsteps=1"`). The clamp diodes on the gm stage's degenerated nodes bound them
+  below vss, and every bench's rail check still refuses a point outside the rails. In the sign-off run of
+  2026-12-24 (`make signoff`) every run's log reads "Dynamic gmin stepping completed" and none
+  started from the transient fallback.

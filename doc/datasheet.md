@@ -65,8 +65,10 @@ gm stage's outputs are shorted across the integrator for the overlap.
 Keep the spacing between phi1's and phi2's falling edges within 25 ns of half a period. chop_out
 opens on those edges, so a spacing error d leaves the gm stage's own offset Vos3 as a DC term of
 about 2 Vos3 d / T at the input. With phase 1's falling edge and phase 2's rising edge 25 ns
-late, the offset stays within 3.3 uV over ten mismatch seeds at tt (row offset_skew of the
-sign-off run, transistors, chop_core extracted). On the design before the rail-to-rail input,
+late, the offset stays within 2.6 uV over ten mismatch seeds at tt (row offset_skew of the
+sign-off run, transistors, chop_core extracted). With phase 1's falling edge 25 ns early and the
+input at vdd, the worst of 100 seeds at slow_cold reads 8.9 uV against 4.6 uV with perfect
+clocks (`make sweep`, below). On the design before the rail-to-rail input,
 250 ns moved one tt seed by about 20 uV (offset bench with the edges moved, chop_core
 extracted). A ripple-reduction loop, not yet built, would widen this tolerance.
 
@@ -92,7 +94,7 @@ chop_in and gm_stage.
 
 <!-- results table: written by crisp_chop/tables.py from build/signoff/crisp_chop/spec/values.csv; do not edit -->
 
-Sign-off run of 2026-12-23, verdict PASS. Each corner column gives the worst value over that
+Sign-off run of 2026-12-24, verdict PASS. Each corner column gives the worst value over that
 corner's mismatch samples and bench settings, the one nearest the limit. In the View column,
 schematic means that at least one of the bench's blocks ran from its schematic, and as
 configured that each ran from its layout where it has one. Run `make tables` after `make
@@ -101,57 +103,63 @@ signoff` to bring the table up to date.
 | Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
 | supply_current | at most 26 | 20.3 | not required | not required | uA | schematic | met |
-| offset | at most 30 | 2.22 | 2.57 | 2.21 | uV | schematic | met |
+| offset | at most 30 | 2.48 | 3.82 | 1.91 | uV | schematic | met |
 | ugf | at least 150 | 272 | 194 | 368 | kHz | schematic | met |
 | phase_margin | at least 50 | 78.1 | 78.6 | 75.6 | deg | schematic | met |
-| settling | at most 1000 | 570 | 630 | 482 | us | schematic | met |
-| model_settling | at most 15 | 0.731 | 3.14 | 2.86 | % | schematic | met |
-| gain_100 | at most 0.1 | 0.00199 | not required | not required | % | schematic | met |
-| gain_10 | at most 0.1 | 0.000221 | 0.00735 | 0.000200 | % | schematic | met |
-| integrator_pm | at least 60 | 65.3 | 69.5 | 61.6 | deg | schematic | met |
+| settling | at most 1000 | 568 | 627 | 481 | us | schematic | met |
+| model_settling | at most 15 | 0.406 | 3.45 | 2.69 | % | schematic | met |
+| gain_100 | at most 0.1 | 0.00954 | not required | not required | % | schematic | met |
+| gain_10 | at most 0.1 | 0.000413 | 0.000143 | 0.000420 | % | schematic | met |
+| integrator_pm | at least 60 | 65.4 | 69.6 | 61.8 | deg | schematic | met |
 | cmfb_pm | at least 60 | 93.9 | 96.8 | 92.1 | deg | schematic | met |
-| startup | at most 100 | 6.66 | 21.9 | 5.08 | us | schematic | met |
-| ripple (stretch) | at most 2 | 2.19 | 1.38 | 3.46 | mV | schematic | stretch missed |
-| noise (stretch) | at most 80 | 129 | 130 | 122 | nV/rtHz | schematic | stretch missed |
+| startup | at most 100 | 6.55 | 21.7 | 4.56 | us | schematic | met |
+| ripple (stretch) | at most 2 | 1.98 | 1.26 | 3.34 | mV | schematic | stretch missed |
+| noise (stretch) | at most 80 | 129 | 130 | 121 | nV/rtHz | schematic | stretch missed |
 
 The model against the transistors, gain 10, 50 mV step (model bench of the same run; the model's parameters come from block runs at each corner with chop_core extracted):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model settling time (us) | 565 | 650 | 468 |
-| transistors' settling time (us) | 570 | 630 | 482 |
-| difference (%) | 0.731 | 3.14 | 2.86 |
+| model settling time (us) | 565 | 649 | 468 |
+| transistors' settling time (us) | 568 | 627 | 481 |
+| difference (%) | 0.406 | 3.45 | 2.69 |
 
 The project's own rows, which hold the budgets between the blocks:
 
 | Row | Limit | tt | slow_cold | fast_hot | Unit | View | Status |
 |---|---|---|---|---|---|---|---|
-| gain_ratio | at least 2000 | 7554 | 8064 | 6430 | - | schematic | met |
-| gm3_r3 | at least 1500 | 6981 | 6992 | 6289 | - | schematic | met |
-| cp | at most 75 | 37.8 | 38.2 | 37.4 | fF | schematic | met |
-| gain_ratio_low_supply | at least 2000 | 7246 | 8064 | 5871 | - | schematic | met |
-| gm3_r3_low_supply | at least 1500 | 6671 | 6992 | 5715 | - | schematic | met |
-| offset_ground | at most 30 | 0.382 | 0.395 | 0.473 | uV | schematic | met |
-| offset_top | at most 30 | 0.808 | 0.711 | 1.14 | uV | schematic | met |
-| offset_ground_seeds | at most 30 | not required | not required | 2.53 | uV | schematic | met |
-| offset_top_seeds | at most 30 | not required | 7.11 | not required | uV | schematic | met |
+| gain_ratio | at least 2000 | 7388 | 7910 | 6358 | - | schematic | met |
+| gm3_r3 | at least 1500 | 6828 | 6853 | 6219 | - | schematic | met |
+| cp | at most 75 | 44.7 | 45.3 | 44.2 | fF | schematic | met |
+| gain_ratio_low_supply | at least 2000 | 7094 | 7910 | 5800 | - | schematic | met |
+| gm3_r3_low_supply | at least 1500 | 6531 | 6853 | 5649 | - | schematic | met |
+| offset_ground | at most 30 | 0.427 | 0.440 | 0.526 | uV | schematic | met |
+| offset_top | at most 30 | 0.449 | 0.412 | 0.684 | uV | schematic | met |
+| offset_ground_seeds | at most 30 | not required | not required | 2.13 | uV | schematic | met |
+| offset_top_seeds | at most 30 | not required | 3.16 | not required | uV | schematic | met |
+| ripple_top_seeds (stretch) | at most 2 | not required | 1.79 | not required | mV | schematic | met |
 | ugf_ground | at least 150 | 272 | 195 | 365 | kHz | schematic | met |
-| ugf_handover | at least 150 | 286 | 198 | 379 | kHz | schematic | met |
-| ugf_top | at least 150 | 279 | 201 | 356 | kHz | schematic | met |
+| ugf_handover | at least 150 | 284 | 198 | 378 | kHz | schematic | met |
+| ugf_top | at least 150 | 283 | 200 | 369 | kHz | schematic | met |
 | phase_margin_ground | at least 50 | 75.5 | 75.3 | 73.4 | deg | schematic | met |
-| phase_margin_handover | at least 50 | 82.4 | 82.8 | 80.4 | deg | schematic | met |
-| phase_margin_top | at least 50 | 87.6 | 87.9 | 86.2 | deg | schematic | met |
-| ugf_top_seeds | at least 150 | not required | 174 | not required | kHz | schematic | met |
-| phase_margin_top_seeds | at least 50 | not required | 82.8 | not required | deg | schematic | met |
-| gm3_r3_common_mode | at least 1500 | 2535 | 2373 | 2245 | - | schematic | met |
-| gain_ratio_common_mode | at least 2000 | 2817 | 2785 | 2466 | - | schematic | met |
+| phase_margin_handover | at least 50 | 82.1 | 82.3 | 80.1 | deg | schematic | met |
+| phase_margin_top | at least 50 | 86.4 | 86.8 | 84.8 | deg | schematic | met |
+| ugf_top_seeds | at least 150 | not required | 177 | not required | kHz | schematic | met |
+| phase_margin_top_seeds | at least 50 | not required | 84.8 | not required | deg | schematic | met |
+| gm3_r3_common_mode | at least 1500 | 6675 | 6845 | 4309 | - | schematic | met |
+| gain_ratio_common_mode | at least 2000 | 7098 | 7708 | 4360 | - | schematic | met |
 | fz_common_mode | 700 to 3000 | 980 | 905 | 1139 | Hz | schematic | met |
-| settling_ground | at most 1000 | 560 | 618 | 473 | us | schematic | met |
-| settling_top | at most 1000 | 544 | 644 | 482 | us | schematic | met |
-| buffer_phase_margin | at least 50 | not required | not required | 74.6 | deg | schematic | met |
+| supply_common_mode | at most 26 | 25.1 | not required | not required | uA | schematic | met |
+| gain_ratio_common_mode_low_supply | at least 2000 | 6770 | 7708 | 2815 | - | schematic | met |
+| gm3_r3_common_mode_low_supply | at least 1500 | 6347 | 6845 | 2757 | - | schematic | met |
+| ripple_ground | at most 0.1 | 0.00473 | 0.00465 | 0.00669 | mV | schematic | met |
+| ripple_top | at most 0.1 | 0.00504 | 0.00511 | 0.00426 | mV | schematic | met |
+| settling_ground | at most 1000 | 558 | 615 | 472 | us | schematic | met |
+| settling_top | at most 1000 | 546 | 645 | 475 | us | schematic | met |
+| buffer_phase_margin | at least 50 | not required | not required | 74.2 | deg | schematic | met |
 | chop_in_ron | at most 50 | 8.35 | 28.1 | 5.39 | kohm | as configured | met |
-| offset_skew | at most 30 | 3.26 | not required | not required | uV | schematic | met |
-| fz | at least 700 | 979 | 907 | 1155 | Hz | schematic | met |
+| offset_skew | at most 30 | 2.62 | not required | not required | uV | schematic | met |
+| fz | at least 700 | 979 | 906 | 1155 | Hz | schematic | met |
 | rz_tempco | at least 300 | 496 | not required | not required | ppm/K | as configured | met |
 
 <!-- end of results table -->
@@ -160,7 +168,8 @@ The offset and ripple rows judge ten mismatch seeds at each corner. The noise ro
 path's .noise density at 20 kHz with the choppers static, referred to the input, with the
 degeneration's 4kTR added by hand, and is an estimate. The rows from offset_ground on hold the
 rail-to-rail input at 0 V, at the hand-over 0.8 V below vdd and at vdd, with ten seeds at
-fast_hot for 0 V and at slow_cold for vdd. chop_in_ron runs the schematic of chop_in alone.
+fast_hot for 0 V and at slow_cold and fast_hot for vdd. chop_in_ron runs the schematic of chop_in
+alone.
 
 ## Supply current over the input common mode
 
@@ -294,14 +303,22 @@ input. The fold sinks of the gm stage dominate. doc/noise_and_ripple.md gives th
 These three plots are drawn by `make plots` (crisp_chop/plots.py) from the waveform and noise
 files of the sign-off run named above.
 
-![Input offset over 100 mismatch seeds in four cases](offset_histogram.png)
+![Input offset over 100 mismatch seeds in five cases](offset_histogram.png)
 
-Over 100 mismatch seeds (`make sweep`, the run that ended 2026-12-24, transistors with
-chop_core extracted) the offset has these means and sigmas: 0.80 and 1.26 uV at tt at 0.3 V,
-1.08 and 1.66 uV at slow_cold at 0.3 V, 1.08 and 1.46 uV at fast_hot at 0 V, and 1.00 and
-4.60 uV at slow_cold at vdd. The worst seed reads 16.0 uV, at slow_cold at vdd, where the
-chopped path's gain ratio is also lowest. The histogram and doc/offset_sweep.md are written by
-`make sweep` (corners/sweep.py) from `signoff sim` runs.
+Over 100 mismatch seeds (`make sweep`, the run that ended 2026-12-24 at 08:15 UTC, transistors
+with chop_core extracted) the offset has these means and sigmas:
+
+| case | mean (uV) | sigma (uV) | worst (uV) |
+|---|---|---|---|
+| tt, 0.3 V | 0.93 | 1.03 | 4.54 |
+| slow_cold, 0.3 V | 1.29 | 1.40 | 5.67 |
+| fast_hot, 0 V | 1.19 | 1.09 | 4.58 |
+| slow_cold, vdd | 0.73 | 1.24 | 4.55 |
+| slow_cold, vdd, phase 1's falling edge 25 ns early | 0.75 | 2.14 | 8.87 |
+
+Every seed gave a figure. The early edge widens the spread through the gm stage's own offset
+(see Clocking it). The histogram and doc/offset_sweep.md are written by `make sweep`
+(corners/sweep.py) from `signoff sim` runs.
 
 ![chop_core layout](chop_core_layout.png)
 

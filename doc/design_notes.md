@@ -338,3 +338,62 @@ printed each error, with the path removed and with a wrong path, and gave the un
 cp_ff = 37.76 fF with the right one; `signoff sim` of the offset, cp, cmfb and model benches at
 tt (2026-12-24, chop_core extracted) gave the tt figures of the sign-off run for cp, cmfb_pm and
 model_settling (37.8 fF, 93.9 deg, 0.731 %), and 0.42 uV of offset on nominal devices.
+
+## Rail-to-rail repairs: supply over 26 uA with the input at vdd
+
+With the input at vdd both stages fed a tracking diode at 0.25 and two tracking top sources at
+0.75 of the switched current each, all drawn afresh from vdd, so the supply read 28.7 uA at tt
+against 20.3 uA at 0.3 V. The top sources only have to carry what the NMOS pair takes from each
+fold node and a small margin. In the gm stage the NMOS tail now takes 0.75 of the switched
+current, the tracking diode a sixth, and each top source 0.41 against the 0.39 that its NMOS
+device draws. The top sources are 8 um long for output resistance and wide enough to stay
+saturated with 0.26 V across them at slow_cold. In the input stage the tracking diode takes 0.073
+of the switched current and each source 0.41 against 0.42. The smaller NMOS tail lowered gm3 at
+vdd, so the NMOS degeneration was shortened from 24.8 um to 18.6 um. The supply now reads
+20.4 uA, 22.5 uA and 25.1 uA at tt at 0 V, the hand-over and vdd (`signoff sim
+signoff/crisp_chop.toml supply` at every corner, chop_core extracted, 2026-12-24). The schematic
+reads 24.4 uA at vdd. The drawn core splits the devices into fingers of other widths (1 um for
+the tail mirror, 5 um and 6.5 um for the tracking diode and sources), which fall in other model
+bins than the schematic's single devices. Whether that sets the 0.7 uA difference was not
+checked.
+
+## Rail-to-rail repairs: gm stage at ff, 1.62 V, 85 C with the input at vdd
+
+At ff, 1.62 V, 85 C with the input at vdd the gm stage's fold nodes sat near the sinks' triode
+edge, and the gain ratio read 1849 against 2000 (gm3 R3 1658). The PMOS cascodes, once 8 um wide
+and 2 um long, are now 4 um by 4 um, so their Vsg lifts the top node and leaves the NMOS pair
+0.17 V at vdd in at that crossing while the loads keep 0.26 V at slow_cold. The sign-off run of
+2026-12-24 reads a gain ratio of at least 2815 and gm3 R3 of at least 2757 at 1.62 V at every
+corner and common mode (rows gain_ratio_common_mode_low_supply and gm3_r3_common_mode_low_supply,
+chop_core extracted).
+
+## Rail-to-rail repairs: drawn core not a mirror image
+
+The redrawn chop_core left 0.9 mV to 1.3 mV of ripple on nominal devices, because its extracted
+nets were not mirror images (15.4 fF from foldp to vss against 8.8 fF from foldn). It is now
+drawn mirror-symmetric about its axis. Two slips were met on the way. The NMOS tail mirror in
+2 um fingers would give the tail nine fingers, which cannot split evenly about the axis, so the
+mirror uses 1 um fingers in two rows (24, 18 and 4 fingers for the steer diode, the tail and the
+tracking copy). The first row of PMOS cascodes put outn beside topn but outp beside nothing like
+it, 1.83 fF against 0.61 fF; the drains moved to the outer columns, so that each top node faces its
+partner and each output faces a dummy. The extracted pairs now match within about 1 % (foldp
+16.48 fF to vss against foldn 16.30 fF), and the nominal ripple reads 0.004 mV to 0.007 mV at
+every corner at 0 V, 0.3 V and vdd (sign-off run of 2026-12-24 and `signoff sim
+signoff/crisp_chop.toml offset --samples 0` at 0.3 V).
+
+## Rail-to-rail repairs: operating points through the transient fallback
+
+At slow_cold the offset and settle benches found their operating point only through ngspice's
+transient fallback, after direct iteration and source stepping failed, and the integrator was
+still moving when it handed over. Dynamic gmin stepping now runs ahead of source stepping in both
+configurations, and every run of the sign-off of 2026-12-24 completed it, with none reaching the
+fallback. The clamp diodes on the gm stage's degenerated nodes bound them below vss, and the rail
+check refused a scratch deck whose gm-stage tail was held at -5 V.
+
+## Rail-to-rail repairs: a shorter offset run
+
+A shorter offset run was tried first to cut the sign-off's CPU time. It failed, because each
+mismatch seed's chopped steady state is reached through the doublet's slow tail, which needs
+most of 2 ms at slow_cold: at 1.0 ms one seed's offset was still 12 uV from its 2 ms figure.
+The step limit was raised from 20 ns to 100 ns instead, which moved no figure by more than
+0.01 uV or 0.001 mV (doc/offset_window.md).

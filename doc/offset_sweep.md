@@ -9,10 +9,11 @@ A case names its corner and the input common mode.
 
 | case | seeds | no figure | offset mean (uV) | offset sigma (uV) | worst offset (uV) | ripple mean (mV) | ripple sigma (mV) | worst ripple (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 0.3 V | 100 | 0 | 0.80 | 1.26 | 6.22 (seed 48) | 1.64 | 0.90 | 5.07 (seed 73) |
-| slow_cold, 0.3 V | 100 | 0 | 1.08 | 1.66 | 8.30 (seed 48) | 1.40 | 0.43 | 3.33 (seed 73) |
-| fast_hot, 0 V | 100 | 0 | 1.08 | 1.46 | 6.91 (seed 12) | 2.36 | 1.63 | 8.09 (seed 48) |
-| slow_cold, vdd | 100 | 0 | 1.00 | 4.60 | 16.00 (seed 27) | 3.20 | 2.29 | 9.08 (seed 12) |
+| tt, 0.3 V | 100 | 0 | 0.93 | 1.03 | 4.54 (seed 18) | 1.43 | 0.90 | 3.70 (seed 11) |
+| slow_cold, 0.3 V | 100 | 0 | 1.29 | 1.40 | 5.67 (seed 42) | 0.94 | 0.61 | 2.53 (seed 11) |
+| fast_hot, 0 V | 100 | 0 | 1.19 | 1.09 | 4.58 (seed 65) | 2.28 | 1.43 | 5.57 (seed 11) |
+| slow_cold, vdd | 100 | 0 | 0.73 | 1.24 | 4.55 (seed 65) | 1.47 | 1.07 | 5.50 (seed 65) |
+| slow_cold, vdd, skew -25n | 100 | 0 | 0.75 | 2.14 | 8.87 (seed 65) | 1.47 | 1.07 | 5.50 (seed 65) |
 
 Every seed gave a figure. None landed on a false operating point, because each run checks
 the gm stage's tails and source nodes against the rails over the whole run and prints an
