@@ -493,15 +493,17 @@ names another run, the figures after the fix come from the sign-off run of 2026-
    * - T3
      - Minor. At fast_hot with the input at vdd ten seeds gave up to 12.2 mVpp of ripple,
        while the datasheet quoted the ripple from 0.3 V seeds alone.
-     - The ripple is quoted at vdd from the seeds that offset_top_seeds runs. The
-       ripple-reduction loop is the fix of the ripple itself.
+     - The ripple is quoted at vdd from the seeds that offset_top_seeds runs, now at slow_cold
+       and at fast_hot: 1.79 mV and 4.56 mV worst. The ripple-reduction loop is the fix of the
+       ripple itself.
      - Stretch row ``ripple_top_seeds``; the datasheet's ripple table.
    * - T4
      - Minor. At ff, 1.62 V, 85 C with the input at vdd the gain ratio read 1849 against 2000
        and gm3 R3 1658, with the gm stage's fold nodes near the sinks' triode edge (C7).
      - The PMOS cascodes are narrow and long (4 um by 4 um), so their Vsg lifts the top node
        and leaves the NMOS pair headroom at vdd in, and the shorter NMOS degeneration holds
-       gm3 on the smaller NMOS tail.
+       gm3 on the smaller NMOS tail. At 1.62 V the gain ratio reads at least 2815 and gm3 R3
+       at least 2757 (fast_hot).
      - Rows ``gain_ratio_common_mode_low_supply`` and ``gm3_r3_common_mode_low_supply`` at
        every corner.
    * - T5
@@ -510,7 +512,8 @@ names another run, the figures after the fix come from the sign-off run of 2026-
        from foldn, L1).
      - chop_core is drawn mirror-symmetric about its axis, with the clock wires shielded from
        pbias and each wire's clock crossings balanced. The extracted pairs now match within
-       about 1 % (foldp 16.48 fF to vss against foldn 16.30 fF).
+       about 1 % (foldp 16.48 fF to vss against foldn 16.30 fF), and the nominal ripple reads
+       0.004 mV to 0.007 mV at every corner at 0 V and vdd.
      - Rows ``ripple_ground`` and ``ripple_top``; chop_core's own sign-off (DRC, LVS, cp and
        its layout fault).
    * - T6

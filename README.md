@@ -91,8 +91,8 @@ The project's own rows, which hold the budgets between the blocks:
 | offset_ground | at most 30 | 0.427 | 0.440 | 0.526 | uV | schematic | met |
 | offset_top | at most 30 | 0.449 | 0.412 | 0.684 | uV | schematic | met |
 | offset_ground_seeds | at most 30 | not required | not required | 2.13 | uV | schematic | met |
-| offset_top_seeds | at most 30 | not required | 3.16 | not required | uV | schematic | met |
-| ripple_top_seeds (stretch) | at most 2 | not required | 1.79 | not required | mV | schematic | met |
+| offset_top_seeds | at most 30 | not required | 3.16 | 3.43 | uV | schematic | met |
+| ripple_top_seeds (stretch) | at most 2 | not required | 1.79 | 4.56 | mV | schematic | stretch missed |
 | ugf_ground | at least 150 | 272 | 195 | 365 | kHz | schematic | met |
 | ugf_handover | at least 150 | 284 | 198 | 378 | kHz | schematic | met |
 | ugf_top | at least 150 | 283 | 200 | 369 | kHz | schematic | met |

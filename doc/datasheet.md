@@ -136,8 +136,8 @@ The project's own rows, which hold the budgets between the blocks:
 | offset_ground | at most 30 | 0.427 | 0.440 | 0.526 | uV | schematic | met |
 | offset_top | at most 30 | 0.449 | 0.412 | 0.684 | uV | schematic | met |
 | offset_ground_seeds | at most 30 | not required | not required | 2.13 | uV | schematic | met |
-| offset_top_seeds | at most 30 | not required | 3.16 | not required | uV | schematic | met |
-| ripple_top_seeds (stretch) | at most 2 | not required | 1.79 | not required | mV | schematic | met |
+| offset_top_seeds | at most 30 | not required | 3.16 | 3.43 | uV | schematic | met |
+| ripple_top_seeds (stretch) | at most 2 | not required | 1.79 | 4.56 | mV | schematic | stretch missed |
 | ugf_ground | at least 150 | 272 | 195 | 365 | kHz | schematic | met |
 | ugf_handover | at least 150 | 284 | 198 | 378 | kHz | schematic | met |
 | ugf_top | at least 150 | 283 | 200 | 369 | kHz | schematic | met |
@@ -189,6 +189,26 @@ Transistors, chop_core extracted, from the supply bench (gain 100, chopping, mea
 chop periods), run with `signoff sim signoff/crisp_chop.toml supply --corner CORNER --at
 common=0,0.3 --at below_vdd=-1,0.8,0 --samples 0` on 2026-12-24. The specification gives the
 supply at tt only, so the slow_cold and fast_hot columns carry no limit.
+
+## Output ripple
+
+The ripple at the chopping frequency comes from the gm stage's own offset, which chop_out turns
+into a square current and the integrator into a triangle at the output. On nominal devices it is
+a few microvolts, and the mismatch seeds set it:
+
+| input common mode | devices | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 0 V | nominal | 0.005 mV | 0.005 mV | 0.007 mV |
+| 0.3 V | ten seeds, mean | 1.01 mV | 0.66 mV | 1.60 mV |
+| 0.3 V | ten seeds, worst | 1.98 mV | 1.26 mV | 3.34 mV |
+| vdd | nominal | 0.005 mV | 0.005 mV | 0.004 mV |
+| vdd | ten seeds, mean | not run | 0.95 mV | 2.23 mV |
+| vdd | ten seeds, worst | not run | 1.79 mV | 4.56 mV |
+
+Gain 100, peak to peak over the last four chop periods of the offset bench, transistors with
+chop_core extracted, from the sign-off run of 2026-12-24 (rows ripple_ground, ripple, ripple_top
+and ripple_top_seeds). The stretch rows' 2 mV is missed on some seeds at 0.3 V at fast_hot and at
+vdd at fast_hot. Over 100 seeds the worst reads 5.6 mV (`make sweep`, below).
 
 ## Input common-mode range and bias current
 
