@@ -151,14 +151,14 @@ bias current, into doc/common_mode.md and doc/common_mode.png.
 
 The crossing corners (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and the passives crossed
 against the transistors) are run outside CI by `make crossings` and recorded in
-doc/crossings.md, once on nominal devices at 0.3 V, at 0 V, near the hand-over and at vdd. That
-record was made on 2026-12-23, before the tracking sources were resized, and has not been rerun
-since. Every binding row of the specification that those benches measure was met there, and the
-offset read at most 1.5 uV at every crossing and common mode. Two of the project's own budgets
-were missed there and are listed in doc/design_review.rst: fz read 690 Hz at 0 V at ff with high
-passives (against 700 Hz), and the gain ratio read 1849 with the input at vdd at ff, 1.62 V, 85 C
-(against 2000). That second crossing is now the fast_hot column of the row
-gain_ratio_common_mode_low_supply, which reads 2815 in the sign-off run above.
+doc/crossings.md, once on nominal devices at 0.3 V, at 0 V, near the hand-over and at vdd (run
+of 2026-12-24 that ended at 09:03 UTC, chop_core extracted). Every binding row of the
+specification that those benches measure is met there, and the offset reads at most 1.1 uV at
+every crossing and common mode. One of the project's own budgets is missed there and listed in
+doc/design_review.rst (C6): fz reads 689 Hz at 0 V at ff with high passives, against 700 Hz. The
+gain ratio at ff, 1.62 V, 85 C, once 1849 with the input at vdd (C7), reads at least 2815. The
+supply row, which binds at tt only, reads 26.2 uA at 0.3 V and 32.3 uA at vdd at ff, 1.62 V,
+85 C.
 `make sweep` runs the offset bench over 100 mismatch seeds in five cases, tt and slow_cold at
 0.3 V, fast_hot at 0 V, and slow_cold at vdd with perfect clocks and with phase 1's falling edge
 25 ns early (the run that ended 2026-12-24 at 08:15 UTC, chop_core extracted; doc/offset_sweep.md,

@@ -26,29 +26,29 @@ average of the output stays within 0.1 % of its final value.
 | figure | condition | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | supply current (uA) | gain 100, chopping, mean over four whole chop periods | 20.34 | 14.28 | 27.42 |
-| lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01019 | 0.009369 | 0.01067 |
+| lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01019 | 0.009364 | 0.01067 |
 | highest output (V) | as above | 1.753 | 1.578 | 1.926 |
 | lowest input common mode (V) | gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps | error | error | error |
 | highest input common mode (V) | as above | error | error | error |
-| PSRR at DC (dB) | gain 100, chopping, 50 mV supply step | 140.5 | 133.3 | 138.8 |
-| PSRR at 1 kHz (dB) | 50 mV supply sine, output over the nominal gain | 78.02 | 75.22 | 79.57 |
-| CMRR at DC (dB) | 50 mV common-mode step | 122.6 | 120.7 | 123.5 |
-| CMRR at 1 kHz (dB) | 50 mV common-mode sine, output over the nominal gain | 73.4 | 70.22 | 76.49 |
-| power-up time (us) | gain 10, 10 us supply and clock ramp, to 0.1 % of the final output | 769 | 928.4 | 564.9 |
-| recovery from the top rail (us) | gain 10, 200 us overload, to 0.1 % of the final output | 787.4 | 604.8 | 866.4 |
-| recovery from the bottom rail (us) | as above | 1119 | 1170 | 985.3 |
-| offset with the clocks stopped (uV) | gain 100, phase 1 held, nominal devices | -0.1562 | -0.1332 | -0.07736 |
+| PSRR at DC (dB) | gain 100, chopping, 50 mV supply step | 139.8 | 162.6 | 137.5 |
+| PSRR at 1 kHz (dB) | 50 mV supply sine, output over the nominal gain | 78.01 | 75.21 | 79.56 |
+| CMRR at DC (dB) | 50 mV common-mode step | 151.1 | 136.3 | 151.1 |
+| CMRR at 1 kHz (dB) | 50 mV common-mode sine, output over the nominal gain | 73.42 | 70.24 | 76.52 |
+| power-up time (us) | gain 10, 10 us supply and clock ramp, to 0.1 % of the final output | 772.2 | 937.9 | 569.7 |
+| recovery from the top rail (us) | gain 10, 200 us overload, to 0.1 % of the final output | 788.5 | 644.5 | 796.9 |
+| recovery from the bottom rail (us) | as above | 1026 | 1089 | 920.8 |
+| offset with the clocks stopped (uV) | gain 100, phase 1 held, nominal devices | 1.541 | 1.024 | 1.96 |
 
 ## Offset with the clocks stopped over mismatch seeds
 
 Over seeds 1 to 10 at tt, with the kit's device mismatch switched on, the offset
-with the clocks stopped has a mean of 191.5 uV and a sigma of
-645.9 uV, and the largest reads 1205 uV. You can compare
+with the clocks stopped has a mean of 18.31 uV and a sigma of
+722.8 uV, and the largest reads -1178 uV. You can compare
 it with the chopped offset in the datasheet to see what chopping removes.
 
 | seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| offset (uV) | 629.8 | 284 | 428.5 | 260.9 | 451.5 | 1205 | 494.7 | -180.5 | -1036 | -621.7 |
+| offset (uV) | 436.2 | -1178 | -627.6 | 679.4 | 142.1 | -561.9 | -403.7 | 676.1 | -120.9 | 1141 |
 
 ## Simulation cost
 
@@ -56,12 +56,12 @@ CPU seconds of each run, one ngspice thread each.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| supply | 20 | 20 | 19 |
-| swing | 17 | 27 | 19 |
-| cmrange | 59 | 64 | 63 |
-| rejection | 434 | 438 | 430 |
-| powerup | 149 | 150 | 150 |
-| overload | 262 | 274 | 268 |
+| supply | 64 | 63 | 65 |
+| swing | 17 | 16 | 18 |
+| cmrange | 55 | 48 | 57 |
+| rejection | 374 | 368 | 369 |
+| powerup | 125 | 126 | 124 |
+| overload | 229 | 235 | 229 |
 | clockstop | 3 | 3 | 3 |
 | clockstop, 10 seeds | 10 | | |
 

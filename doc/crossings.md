@@ -16,527 +16,565 @@ the corner's own vdd.
 
 ## startup ramp=1u at slow_hot
 
-- iwork_ua=0.50443, iq_ua=21.068, pbias_v=0.97784, vcm_v=0.6297, vcn_v=0.96491, vcp_v=0.65332, t_settle=8.4617e-06, start_us=7.4617
-- row startup: met on the schematic: 7.4617 us (at most 100) at slow_hot ramp=1u
+- iwork_ua=0.50442, iq_ua=21.067, pbias_v=0.97785, vcm_v=0.6297, vcn_v=0.96491, vcp_v=0.65332, t_settle=8.3394e-06, start_us=7.3394
+- row startup: met on the schematic: 7.3394 us (at most 100) at slow_hot ramp=1u
 
 ## startup ramp=1u at fast_hot_low
 
-- iwork_ua=0.65343, iq_ua=26.895, pbias_v=1.0994, vcm_v=0.63433, vcn_v=0.9483, vcp_v=0.75791, t_settle=8.4351e-06, start_us=7.4351
-- row startup: met on the schematic: 7.43509 us (at most 100) at fast_hot_low ramp=1u
+- iwork_ua=0.65342, iq_ua=26.893, pbias_v=1.0994, vcm_v=0.63433, vcn_v=0.9483, vcp_v=0.75792, t_settle=8.4232e-06, start_us=7.4232
+- row startup: met on the schematic: 7.42321 us (at most 100) at fast_hot_low ramp=1u
 
 ## startup ramp=1u at slow_passives_low
 
-- iwork_ua=0.49186, iq_ua=19.842, pbias_v=0.79619, vcm_v=0.49468, vcn_v=0.94884, vcp_v=0.55711, t_settle=2.2075e-05, start_us=21.075
-- row startup: met on the schematic: 21.0749 us (at most 100) at slow_passives_low ramp=1u
+- iwork_ua=0.49186, iq_ua=19.842, pbias_v=0.79619, vcm_v=0.49468, vcn_v=0.94884, vcp_v=0.55711, t_settle=2.1942e-05, start_us=20.942
+- row startup: met on the schematic: 20.9422 us (at most 100) at slow_passives_low ramp=1u
 
 ## startup ramp=1u at fast_passives_high
 
-- iwork_ua=0.49392, iq_ua=20.043, pbias_v=1.1393, vcm_v=0.61621, vcn_v=0.91662, vcp_v=0.82562, t_settle=9.3996e-06, start_us=8.3996
-- row startup: met on the schematic: 8.39961 us (at most 100) at fast_passives_high ramp=1u
+- iwork_ua=0.49392, iq_ua=20.042, pbias_v=1.1393, vcm_v=0.61621, vcn_v=0.91662, vcp_v=0.82562, t_settle=9.1304e-06, start_us=8.1304
+- row startup: met on the schematic: 8.13045 us (at most 100) at fast_passives_high ramp=1u
 
 ## startup ramp=1m at slow_hot
 
-- iwork_ua=0.50443, iq_ua=21.068, pbias_v=0.97784, vcm_v=0.6297, vcn_v=0.96491, vcp_v=0.65332, t_settle=0.00094602, start_us=0
+- iwork_ua=0.50442, iq_ua=21.067, pbias_v=0.97785, vcm_v=0.6297, vcn_v=0.96491, vcp_v=0.65332, t_settle=0.00094591, start_us=0
 - row startup: met on the schematic: 0 us (at most 100) at slow_hot ramp=1m
 
 ## startup ramp=1m at fast_hot_low
 
-- iwork_ua=0.65343, iq_ua=26.895, pbias_v=1.0994, vcm_v=0.63433, vcn_v=0.9483, vcp_v=0.75791, t_settle=0.00094231, start_us=0
+- iwork_ua=0.65342, iq_ua=26.893, pbias_v=1.0994, vcm_v=0.63433, vcn_v=0.9483, vcp_v=0.75792, t_settle=0.00094224, start_us=0
 - row startup: met on the schematic: 0 us (at most 100) at fast_hot_low ramp=1m
 
 ## startup ramp=1m at slow_passives_low
 
-- iwork_ua=0.49186, iq_ua=19.842, pbias_v=0.79619, vcm_v=0.49468, vcn_v=0.94884, vcp_v=0.55711, t_settle=0.00096263, start_us=0
+- iwork_ua=0.49186, iq_ua=19.842, pbias_v=0.79619, vcm_v=0.49468, vcn_v=0.94884, vcp_v=0.55711, t_settle=0.00096255, start_us=0
 - row startup: met on the schematic: 0 us (at most 100) at slow_passives_low ramp=1m
 
 ## startup ramp=1m at fast_passives_high
 
-- iwork_ua=0.49392, iq_ua=20.043, pbias_v=1.1393, vcm_v=0.61621, vcn_v=0.91662, vcp_v=0.82562, t_settle=0.00094154, start_us=0
+- iwork_ua=0.49392, iq_ua=20.042, pbias_v=1.1393, vcm_v=0.61621, vcn_v=0.91662, vcp_v=0.82562, t_settle=0.00094144, start_us=0
 - row startup: met on the schematic: 0 us (at most 100) at fast_passives_high ramp=1m
 
 ## loop phase=1 at slow_hot
 
-- input_vsd_v=0.61646, input_vds_v=1.0843, gm_vsd_v=0.56862, n1_v=0.50916, integrator_v=0.50803, ugf=2.3757e+05, phase_ugf=-98.682, dc_gain_db=145.27, ugf_khz=237.57, pm_deg=81.318, gain_ratio=7142, gm3_r3=6865, fz_hz=716.67
-- input_vsd_v=0.61646, input_vds_v=1.0843, gm_vsd_v=0.56862, n1_v=0.50916, integrator_v=0.50803, ugf=2.3757e+05, phase_ugf=-98.682, dc_gain_db=145.27, ugf_khz=237.57, pm_deg=81.318, gain_ratio=7142, gm3_r3=6865, fz_hz=716.67
-- row ugf: met on the schematic: 237.572 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 81.3178 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 7142.01 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 6865.02 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 7142.01 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 6865.02 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 237.572 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 237.572 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 237.572 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 81.3178 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 81.3178 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 81.3178 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 6865.02 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 7142.01 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 716.667 Hz (at least 700, at most 3000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
-- row fz: met on the schematic: 716.667 Hz (at least 700) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- input_vsd_v=0.61646, input_vds_v=1.0844, gm_vsd_v=0.56834, n1_v=0.50915, integrator_v=0.50792, ugf=2.3757e+05, phase_ugf=-98.677, dc_gain_db=145.23, ugf_khz=237.57, pm_deg=81.323, gain_ratio=6906, gm3_r3=6637.1, fz_hz=715.63
+- input_vsd_v=0.61646, input_vds_v=1.0844, gm_vsd_v=0.56834, n1_v=0.50915, integrator_v=0.50792, ugf=2.3757e+05, phase_ugf=-98.677, dc_gain_db=145.23, ugf_khz=237.57, pm_deg=81.323, gain_ratio=6906, gm3_r3=6637.1, fz_hz=715.63
+- row ugf: met on the schematic: 237.57 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 81.3231 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 6906.01 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 6637.05 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 6906.01 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6637.05 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 237.57 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 237.57 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 237.57 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 81.3231 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 81.3231 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 81.3231 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 6637.05 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 6906.01 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 715.6333 Hz (at least 700, at most 3000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 6906.01 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6637.05 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 715.6333 Hz (at least 700) at slow_hot below_vdd=-1.0 common=0.3 phase=1.0
 
 ## loop phase=1 at fast_hot_low
 
-- input_vsd_v=0.49971, input_vds_v=1.0326, gm_vsd_v=0.43599, n1_v=0.4897, integrator_v=0.48824, ugf=3.4997e+05, phase_ugf=-104.34, dc_gain_db=148.17, ugf_khz=349.97, pm_deg=75.655, gain_ratio=5871.1, gm3_r3=5715.4, fz_hz=1168.3
-- input_vsd_v=0.49971, input_vds_v=1.0326, gm_vsd_v=0.43599, n1_v=0.4897, integrator_v=0.48824, ugf=3.4997e+05, phase_ugf=-104.34, dc_gain_db=148.17, ugf_khz=349.97, pm_deg=75.655, gain_ratio=5871.1, gm3_r3=5715.4, fz_hz=1168.3
-- row ugf: met on the schematic: 349.966 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 75.6551 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 5871.05 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 5715.35 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 5871.05 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 5715.35 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 349.966 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 349.966 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 349.966 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 75.6551 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 75.6551 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 75.6551 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 5715.35 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 5871.05 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 1168.302 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
-- row fz: met on the schematic: 1168.302 Hz (at least 700) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- input_vsd_v=0.49973, input_vds_v=1.0326, gm_vsd_v=0.43587, n1_v=0.4897, integrator_v=0.48814, ugf=3.4996e+05, phase_ugf=-104.34, dc_gain_db=148.12, ugf_khz=349.96, pm_deg=75.662, gain_ratio=5800.1, gm3_r3=5648.7, fz_hz=1168
+- input_vsd_v=0.49973, input_vds_v=1.0326, gm_vsd_v=0.43587, n1_v=0.4897, integrator_v=0.48814, ugf=3.4996e+05, phase_ugf=-104.34, dc_gain_db=148.12, ugf_khz=349.96, pm_deg=75.662, gain_ratio=5800.1, gm3_r3=5648.7, fz_hz=1168
+- row ugf: met on the schematic: 349.962 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 75.6615 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 5800.07 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 5648.66 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 5800.07 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 5648.66 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 349.962 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 349.962 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 349.962 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 75.6615 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 75.6615 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 75.6615 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 5648.66 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 5800.07 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 1167.954 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 5800.07 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 5648.66 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1167.954 Hz (at least 700) at fast_hot_low below_vdd=-1.0 common=0.3 phase=1.0
 
 ## loop phase=1 at slow_passives_low
 
-- input_vsd_v=0.86617, input_vds_v=1.3093, gm_vsd_v=0.85186, n1_v=0.60325, integrator_v=0.60254, ugf=3.2543e+05, phase_ugf=-106.17, dc_gain_db=148, ugf_khz=325.43, pm_deg=73.827, gain_ratio=7493.6, gm3_r3=6489.3, fz_hz=1464.7
-- input_vsd_v=0.86617, input_vds_v=1.3093, gm_vsd_v=0.85186, n1_v=0.60325, integrator_v=0.60254, ugf=3.2543e+05, phase_ugf=-106.17, dc_gain_db=148, ugf_khz=325.43, pm_deg=73.827, gain_ratio=7493.6, gm3_r3=6489.3, fz_hz=1464.7
-- row ugf: met on the schematic: 325.426 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 73.8271 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 7493.57 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 6489.33 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 7493.57 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 6489.33 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 325.426 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 325.426 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 325.426 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 73.8271 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 73.8271 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 73.8271 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 6489.33 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 7493.57 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 1464.743 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
-- row fz: met on the schematic: 1464.743 Hz (at least 700) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- input_vsd_v=0.86616, input_vds_v=1.3093, gm_vsd_v=0.85154, n1_v=0.60324, integrator_v=0.60249, ugf=3.2542e+05, phase_ugf=-106.17, dc_gain_db=147.94, ugf_khz=325.42, pm_deg=73.829, gain_ratio=7341.2, gm3_r3=6349.6, fz_hz=1464.1
+- input_vsd_v=0.86616, input_vds_v=1.3093, gm_vsd_v=0.85154, n1_v=0.60324, integrator_v=0.60249, ugf=3.2542e+05, phase_ugf=-106.17, dc_gain_db=147.94, ugf_khz=325.42, pm_deg=73.829, gain_ratio=7341.2, gm3_r3=6349.6, fz_hz=1464.1
+- row ugf: met on the schematic: 325.424 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 73.8295 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 7341.2 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 6349.62 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 7341.2 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6349.62 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 325.424 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 325.424 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 325.424 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 73.8295 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 73.8295 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 73.8295 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 6349.62 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 7341.2 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 1464.068 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 7341.2 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6349.62 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1464.068 Hz (at least 700) at slow_passives_low below_vdd=-1.0 common=0.3 phase=1.0
 
 ## loop phase=1 at fast_passives_high
 
-- input_vsd_v=0.50298, input_vds_v=1.0546, gm_vsd_v=0.4333, n1_v=0.47395, integrator_v=0.47242, ugf=2.1672e+05, phase_ugf=-98.997, dc_gain_db=144.86, ugf_khz=216.72, pm_deg=81.003, gain_ratio=7203.9, gm3_r3=7000.9, fz_hz=713.16
-- input_vsd_v=0.50298, input_vds_v=1.0546, gm_vsd_v=0.4333, n1_v=0.47395, integrator_v=0.47242, ugf=2.1672e+05, phase_ugf=-98.997, dc_gain_db=144.86, ugf_khz=216.72, pm_deg=81.003, gain_ratio=7203.9, gm3_r3=7000.9, fz_hz=713.16
-- row ugf: met on the schematic: 216.724 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 81.0028 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 7203.87 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 7000.94 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 7203.87 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 7000.94 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 216.724 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 216.724 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 216.724 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 81.0028 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 81.0028 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 81.0028 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 7000.94 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 7203.87 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 713.1551 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
-- row fz: met on the schematic: 713.1551 Hz (at least 700) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- input_vsd_v=0.50301, input_vds_v=1.0547, gm_vsd_v=0.4332, n1_v=0.47395, integrator_v=0.47232, ugf=2.1672e+05, phase_ugf=-98.994, dc_gain_db=144.84, ugf_khz=216.72, pm_deg=81.006, gain_ratio=7134.2, gm3_r3=6936.7, fz_hz=713.03
+- input_vsd_v=0.50301, input_vds_v=1.0547, gm_vsd_v=0.4332, n1_v=0.47395, integrator_v=0.47232, ugf=2.1672e+05, phase_ugf=-98.994, dc_gain_db=144.84, ugf_khz=216.72, pm_deg=81.006, gain_ratio=7134.2, gm3_r3=6936.7, fz_hz=713.03
+- row ugf: met on the schematic: 216.722 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 81.0058 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 7134.17 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 6936.74 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 7134.17 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6936.74 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 216.722 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 216.722 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 216.722 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 81.0058 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 81.0058 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 81.0058 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 6936.74 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 7134.17 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 713.0315 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 7134.17 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6936.74 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 713.0315 Hz (at least 700) at fast_passives_high below_vdd=-1.0 common=0.3 phase=1.0
 
 ## loop phase=2 at slow_hot
 
-- input_vsd_v=0.61647, input_vds_v=1.0843, gm_vsd_v=0.56861, n1_v=0.50916, integrator_v=0.50805, ugf=2.3757e+05, phase_ugf=-98.679, dc_gain_db=145.27, ugf_khz=237.57, pm_deg=81.321, gain_ratio=7142, gm3_r3=6865, fz_hz=716.67
-- input_vsd_v=0.61647, input_vds_v=1.0843, gm_vsd_v=0.56861, n1_v=0.50916, integrator_v=0.50805, ugf=2.3757e+05, phase_ugf=-98.679, dc_gain_db=145.27, ugf_khz=237.57, pm_deg=81.321, gain_ratio=7142, gm3_r3=6865, fz_hz=716.67
-- row ugf: met on the schematic: 237.574 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin: met on the schematic: 81.3206 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio: met on the schematic: 7142.03 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row gm3_r3: met on the schematic: 6865.02 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio_low_supply: met on the schematic: 7142.03 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 6865.02 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
-- row ugf_ground: met on the schematic: 237.574 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row ugf_handover: met on the schematic: 237.574 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row ugf_top: met on the schematic: 237.574 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_ground: met on the schematic: 81.3206 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_handover: met on the schematic: 81.3206 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_top: met on the schematic: 81.3206 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row gm3_r3_common_mode: met on the schematic: 6865.02 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio_common_mode: met on the schematic: 7142.03 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row fz_common_mode: met on the schematic: 716.667 Hz (at least 700, at most 3000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
-- row fz: met on the schematic: 716.667 Hz (at least 700) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- input_vsd_v=0.61647, input_vds_v=1.0844, gm_vsd_v=0.56833, n1_v=0.50916, integrator_v=0.50816, ugf=2.3758e+05, phase_ugf=-98.673, dc_gain_db=145.23, ugf_khz=237.58, pm_deg=81.327, gain_ratio=6906.2, gm3_r3=6637, fz_hz=715.63
+- input_vsd_v=0.61647, input_vds_v=1.0844, gm_vsd_v=0.56833, n1_v=0.50916, integrator_v=0.50816, ugf=2.3758e+05, phase_ugf=-98.673, dc_gain_db=145.23, ugf_khz=237.58, pm_deg=81.327, gain_ratio=6906.2, gm3_r3=6637, fz_hz=715.63
+- row ugf: met on the schematic: 237.576 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin: met on the schematic: 81.3269 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio: met on the schematic: 6906.19 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row gm3_r3: met on the schematic: 6637.04 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_low_supply: met on the schematic: 6906.19 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6637.04 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row ugf_ground: met on the schematic: 237.576 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row ugf_handover: met on the schematic: 237.576 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row ugf_top: met on the schematic: 237.576 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_ground: met on the schematic: 81.3269 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_handover: met on the schematic: 81.3269 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_top: met on the schematic: 81.3269 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row gm3_r3_common_mode: met on the schematic: 6637.04 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_common_mode: met on the schematic: 6906.19 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row fz_common_mode: met on the schematic: 715.6302 Hz (at least 700, at most 3000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 6906.19 (at least 2000) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6637.04 (at least 1500) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row fz: met on the schematic: 715.6302 Hz (at least 700) at slow_hot below_vdd=-1.0 common=0.3 phase=2.0
 
 ## loop phase=2 at fast_hot_low
 
-- input_vsd_v=0.49971, input_vds_v=1.0326, gm_vsd_v=0.43598, n1_v=0.4897, integrator_v=0.48825, ugf=3.4997e+05, phase_ugf=-104.34, dc_gain_db=148.17, ugf_khz=349.97, pm_deg=75.659, gain_ratio=5871.1, gm3_r3=5715.4, fz_hz=1168.3
-- input_vsd_v=0.49971, input_vds_v=1.0326, gm_vsd_v=0.43598, n1_v=0.4897, integrator_v=0.48825, ugf=3.4997e+05, phase_ugf=-104.34, dc_gain_db=148.17, ugf_khz=349.97, pm_deg=75.659, gain_ratio=5871.1, gm3_r3=5715.4, fz_hz=1168.3
-- row ugf: met on the schematic: 349.972 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin: met on the schematic: 75.6592 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio: met on the schematic: 5871.07 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gm3_r3: met on the schematic: 5715.35 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio_low_supply: met on the schematic: 5871.07 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 5715.35 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
-- row ugf_ground: met on the schematic: 349.972 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row ugf_handover: met on the schematic: 349.972 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row ugf_top: met on the schematic: 349.972 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_ground: met on the schematic: 75.6592 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_handover: met on the schematic: 75.6592 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_top: met on the schematic: 75.6592 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gm3_r3_common_mode: met on the schematic: 5715.35 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio_common_mode: met on the schematic: 5871.07 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row fz_common_mode: met on the schematic: 1168.302 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
-- row fz: met on the schematic: 1168.302 Hz (at least 700) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- input_vsd_v=0.49974, input_vds_v=1.0326, gm_vsd_v=0.43586, n1_v=0.4897, integrator_v=0.48834, ugf=3.4997e+05, phase_ugf=-104.34, dc_gain_db=148.13, ugf_khz=349.97, pm_deg=75.665, gain_ratio=5800.2, gm3_r3=5648.7, fz_hz=1168
+- input_vsd_v=0.49974, input_vds_v=1.0326, gm_vsd_v=0.43586, n1_v=0.4897, integrator_v=0.48834, ugf=3.4997e+05, phase_ugf=-104.34, dc_gain_db=148.13, ugf_khz=349.97, pm_deg=75.665, gain_ratio=5800.2, gm3_r3=5648.7, fz_hz=1168
+- row ugf: met on the schematic: 349.971 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin: met on the schematic: 75.6647 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio: met on the schematic: 5800.24 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gm3_r3: met on the schematic: 5648.66 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_low_supply: met on the schematic: 5800.24 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 5648.66 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row ugf_ground: met on the schematic: 349.971 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row ugf_handover: met on the schematic: 349.971 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row ugf_top: met on the schematic: 349.971 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_ground: met on the schematic: 75.6647 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_handover: met on the schematic: 75.6647 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_top: met on the schematic: 75.6647 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gm3_r3_common_mode: met on the schematic: 5648.66 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_common_mode: met on the schematic: 5800.24 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row fz_common_mode: met on the schematic: 1167.951 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 5800.24 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 5648.66 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row fz: met on the schematic: 1167.951 Hz (at least 700) at fast_hot_low below_vdd=-1.0 common=0.3 phase=2.0
 
 ## loop phase=2 at slow_passives_low
 
-- input_vsd_v=0.86617, input_vds_v=1.3093, gm_vsd_v=0.85185, n1_v=0.60325, integrator_v=0.60254, ugf=3.2543e+05, phase_ugf=-106.17, dc_gain_db=148, ugf_khz=325.43, pm_deg=73.831, gain_ratio=7493.6, gm3_r3=6489.3, fz_hz=1464.7
-- input_vsd_v=0.86617, input_vds_v=1.3093, gm_vsd_v=0.85185, n1_v=0.60325, integrator_v=0.60254, ugf=3.2543e+05, phase_ugf=-106.17, dc_gain_db=148, ugf_khz=325.43, pm_deg=73.831, gain_ratio=7493.6, gm3_r3=6489.3, fz_hz=1464.7
+- input_vsd_v=0.86617, input_vds_v=1.3093, gm_vsd_v=0.85153, n1_v=0.60325, integrator_v=0.60259, ugf=3.2543e+05, phase_ugf=-106.17, dc_gain_db=147.94, ugf_khz=325.43, pm_deg=73.832, gain_ratio=7341.2, gm3_r3=6349.6, fz_hz=1464.1
+- input_vsd_v=0.86617, input_vds_v=1.3093, gm_vsd_v=0.85153, n1_v=0.60325, integrator_v=0.60259, ugf=3.2543e+05, phase_ugf=-106.17, dc_gain_db=147.94, ugf_khz=325.43, pm_deg=73.832, gain_ratio=7341.2, gm3_r3=6349.6, fz_hz=1464.1
 - row ugf: met on the schematic: 325.43 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin: met on the schematic: 73.8309 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio: met on the schematic: 7493.57 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gm3_r3: met on the schematic: 6489.33 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio_low_supply: met on the schematic: 7493.57 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 6489.33 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row phase_margin: met on the schematic: 73.8322 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio: met on the schematic: 7341.18 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gm3_r3: met on the schematic: 6349.62 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_low_supply: met on the schematic: 7341.18 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6349.62 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
 - row ugf_ground: met on the schematic: 325.43 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
 - row ugf_handover: met on the schematic: 325.43 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
 - row ugf_top: met on the schematic: 325.43 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_ground: met on the schematic: 73.8309 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_handover: met on the schematic: 73.8309 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_top: met on the schematic: 73.8309 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gm3_r3_common_mode: met on the schematic: 6489.33 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio_common_mode: met on the schematic: 7493.57 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row fz_common_mode: met on the schematic: 1464.743 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
-- row fz: met on the schematic: 1464.743 Hz (at least 700) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_ground: met on the schematic: 73.8322 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_handover: met on the schematic: 73.8322 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_top: met on the schematic: 73.8322 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gm3_r3_common_mode: met on the schematic: 6349.62 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_common_mode: met on the schematic: 7341.18 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row fz_common_mode: met on the schematic: 1464.064 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 7341.18 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6349.62 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row fz: met on the schematic: 1464.064 Hz (at least 700) at slow_passives_low below_vdd=-1.0 common=0.3 phase=2.0
 
 ## loop phase=2 at fast_passives_high
 
-- input_vsd_v=0.50298, input_vds_v=1.0546, gm_vsd_v=0.43329, n1_v=0.47395, integrator_v=0.47244, ugf=2.1673e+05, phase_ugf=-98.994, dc_gain_db=144.86, ugf_khz=216.73, pm_deg=81.006, gain_ratio=7203.9, gm3_r3=7000.9, fz_hz=713.16
-- input_vsd_v=0.50298, input_vds_v=1.0546, gm_vsd_v=0.43329, n1_v=0.47395, integrator_v=0.47244, ugf=2.1673e+05, phase_ugf=-98.994, dc_gain_db=144.86, ugf_khz=216.73, pm_deg=81.006, gain_ratio=7203.9, gm3_r3=7000.9, fz_hz=713.16
-- row ugf: met on the schematic: 216.726 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin: met on the schematic: 81.0056 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio: met on the schematic: 7203.88 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row gm3_r3: met on the schematic: 7000.94 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio_low_supply: met on the schematic: 7203.88 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 7000.94 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
-- row ugf_ground: met on the schematic: 216.726 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row ugf_handover: met on the schematic: 216.726 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row ugf_top: met on the schematic: 216.726 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_ground: met on the schematic: 81.0056 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_handover: met on the schematic: 81.0056 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row phase_margin_top: met on the schematic: 81.0056 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row gm3_r3_common_mode: met on the schematic: 7000.94 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row gain_ratio_common_mode: met on the schematic: 7203.88 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row fz_common_mode: met on the schematic: 713.1553 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
-- row fz: met on the schematic: 713.1553 Hz (at least 700) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- input_vsd_v=0.50301, input_vds_v=1.0547, gm_vsd_v=0.43319, n1_v=0.47395, integrator_v=0.47253, ugf=2.1673e+05, phase_ugf=-98.991, dc_gain_db=144.84, ugf_khz=216.73, pm_deg=81.009, gain_ratio=7134.3, gm3_r3=6936.7, fz_hz=713.03
+- input_vsd_v=0.50301, input_vds_v=1.0547, gm_vsd_v=0.43319, n1_v=0.47395, integrator_v=0.47253, ugf=2.1673e+05, phase_ugf=-98.991, dc_gain_db=144.84, ugf_khz=216.73, pm_deg=81.009, gain_ratio=7134.3, gm3_r3=6936.7, fz_hz=713.03
+- row ugf: met on the schematic: 216.727 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin: met on the schematic: 81.0092 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio: met on the schematic: 7134.32 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row gm3_r3: met on the schematic: 6936.73 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_low_supply: met on the schematic: 7134.32 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6936.73 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row ugf_ground: met on the schematic: 216.727 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row ugf_handover: met on the schematic: 216.727 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row ugf_top: met on the schematic: 216.727 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_ground: met on the schematic: 81.0092 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_handover: met on the schematic: 81.0092 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row phase_margin_top: met on the schematic: 81.0092 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row gm3_r3_common_mode: met on the schematic: 6936.73 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_common_mode: met on the schematic: 7134.32 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row fz_common_mode: met on the schematic: 713.0297 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 7134.32 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6936.73 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0 vdd=1.62
+- row fz: met on the schematic: 713.0297 Hz (at least 700) at fast_passives_high below_vdd=-1.0 common=0.3 phase=2.0
 
 ## loop phase=1 common=0 at slow_hot
 
-- input_vsd_v=0.36585, input_vds_v=1.3023, gm_vsd_v=0.3171, n1_v=0.50597, integrator_v=0.50474, ugf=2.3775e+05, phase_ugf=-100.76, dc_gain_db=144.9, ugf_khz=237.75, pm_deg=79.237, gain_ratio=6514.3, gm3_r3=6357.5, fz_hz=712.48
-- input_vsd_v=0.36585, input_vds_v=1.3023, gm_vsd_v=0.3171, n1_v=0.50597, integrator_v=0.50474, ugf=2.3775e+05, phase_ugf=-100.76, dc_gain_db=144.9, ugf_khz=237.75, pm_deg=79.237, gain_ratio=6514.3, gm3_r3=6357.5, fz_hz=712.48
+- input_vsd_v=0.36585, input_vds_v=1.3023, gm_vsd_v=0.31709, n1_v=0.50596, integrator_v=0.50463, ugf=2.3775e+05, phase_ugf=-100.76, dc_gain_db=144.85, ugf_khz=237.75, pm_deg=79.237, gain_ratio=6250.8, gm3_r3=6099, fz_hz=712.44
+- input_vsd_v=0.36585, input_vds_v=1.3023, gm_vsd_v=0.31709, n1_v=0.50596, integrator_v=0.50463, ugf=2.3775e+05, phase_ugf=-100.76, dc_gain_db=144.85, ugf_khz=237.75, pm_deg=79.237, gain_ratio=6250.8, gm3_r3=6099, fz_hz=712.44
 - row ugf: met on the schematic: 237.746 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
 - row phase_margin: met on the schematic: 79.237 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio: met on the schematic: 6514.33 (at least 2000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
-- row gm3_r3: met on the schematic: 6357.48 (at least 1500) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 6514.33 (at least 2000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 6357.48 (at least 1500) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gain_ratio: met on the schematic: 6250.82 (at least 2000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
+- row gm3_r3: met on the schematic: 6099.03 (at least 1500) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 6250.82 (at least 2000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6099.03 (at least 1500) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
 - row ugf_ground: met on the schematic: 237.746 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
 - row ugf_handover: met on the schematic: 237.746 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
 - row ugf_top: met on the schematic: 237.746 kHz (at least 150) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
 - row phase_margin_ground: met on the schematic: 79.237 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
 - row phase_margin_handover: met on the schematic: 79.237 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
 - row phase_margin_top: met on the schematic: 79.237 deg (at least 50) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 6357.48 (at least 1500) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 6514.33 (at least 2000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
-- row fz_common_mode: met on the schematic: 712.4758 Hz (at least 700, at most 3000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
-- row fz: met on the schematic: 712.4758 Hz (at least 700) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 6099.03 (at least 1500) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 6250.82 (at least 2000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
+- row fz_common_mode: met on the schematic: 712.4445 Hz (at least 700, at most 3000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 6250.82 (at least 2000) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6099.03 (at least 1500) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 712.4445 Hz (at least 700) at slow_hot below_vdd=-1.0 common=0.0 phase=1.0
 
 ## loop phase=1 common=0 at fast_hot_low
 
-- input_vsd_v=0.24721, input_vds_v=1.2696, gm_vsd_v=0.18291, n1_v=0.48648, integrator_v=0.48478, ugf=3.4661e+05, phase_ugf=-106.4, dc_gain_db=144.71, ugf_khz=346.61, pm_deg=73.601, gain_ratio=2866.5, gm3_r3=2805.5, fz_hz=1124.2
-- input_vsd_v=0.24721, input_vds_v=1.2696, gm_vsd_v=0.18291, n1_v=0.48648, integrator_v=0.48478, ugf=3.4661e+05, phase_ugf=-106.4, dc_gain_db=144.71, ugf_khz=346.61, pm_deg=73.601, gain_ratio=2866.5, gm3_r3=2805.5, fz_hz=1124.2
-- row ugf: met on the schematic: 346.608 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin: met on the schematic: 73.6007 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio: met on the schematic: 2866.49 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gm3_r3: met on the schematic: 2805.53 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 2866.49 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 2805.53 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 346.608 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row ugf_handover: met on the schematic: 346.608 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row ugf_top: met on the schematic: 346.608 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_ground: met on the schematic: 73.6007 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_handover: met on the schematic: 73.6007 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_top: met on the schematic: 73.6007 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 2805.53 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 2866.49 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row fz_common_mode: met on the schematic: 1124.227 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
-- row fz: met on the schematic: 1124.227 Hz (at least 700) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- input_vsd_v=0.24723, input_vds_v=1.2696, gm_vsd_v=0.18283, n1_v=0.48648, integrator_v=0.48468, ugf=3.466e+05, phase_ugf=-106.4, dc_gain_db=144.6, ugf_khz=346.6, pm_deg=73.602, gain_ratio=2815.4, gm3_r3=2756.7, fz_hz=1124
+- input_vsd_v=0.24723, input_vds_v=1.2696, gm_vsd_v=0.18283, n1_v=0.48648, integrator_v=0.48468, ugf=3.466e+05, phase_ugf=-106.4, dc_gain_db=144.6, ugf_khz=346.6, pm_deg=73.602, gain_ratio=2815.4, gm3_r3=2756.7, fz_hz=1124
+- row ugf: met on the schematic: 346.601 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin: met on the schematic: 73.6023 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio: met on the schematic: 2815.45 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gm3_r3: met on the schematic: 2756.7 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 2815.45 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 2756.7 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 346.601 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row ugf_handover: met on the schematic: 346.601 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row ugf_top: met on the schematic: 346.601 kHz (at least 150) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_ground: met on the schematic: 73.6023 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_handover: met on the schematic: 73.6023 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_top: met on the schematic: 73.6023 deg (at least 50) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 2756.7 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 2815.45 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row fz_common_mode: met on the schematic: 1123.951 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 2815.45 (at least 2000) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 2756.7 (at least 1500) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1123.951 Hz (at least 700) at fast_hot_low below_vdd=-1.0 common=0.0 phase=1.0
 
 ## loop phase=1 common=0 at slow_passives_low
 
-- input_vsd_v=0.6147, input_vds_v=1.4115, gm_vsd_v=0.59952, n1_v=0.59952, integrator_v=0.59876, ugf=3.2635e+05, phase_ugf=-109.48, dc_gain_db=147.59, ugf_khz=326.35, pm_deg=70.524, gain_ratio=7362.3, gm3_r3=6540.2, fz_hz=1462.3
-- input_vsd_v=0.6147, input_vds_v=1.4115, gm_vsd_v=0.59952, n1_v=0.59952, integrator_v=0.59876, ugf=3.2635e+05, phase_ugf=-109.48, dc_gain_db=147.59, ugf_khz=326.35, pm_deg=70.524, gain_ratio=7362.3, gm3_r3=6540.2, fz_hz=1462.3
-- row ugf: met on the schematic: 326.35 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin: met on the schematic: 70.5236 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio: met on the schematic: 7362.28 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gm3_r3: met on the schematic: 6540.22 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 7362.28 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 6540.22 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 326.35 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row ugf_handover: met on the schematic: 326.35 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row ugf_top: met on the schematic: 326.35 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_ground: met on the schematic: 70.5236 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_handover: met on the schematic: 70.5236 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_top: met on the schematic: 70.5236 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 6540.22 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 7362.28 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row fz_common_mode: met on the schematic: 1462.277 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
-- row fz: met on the schematic: 1462.277 Hz (at least 700) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- input_vsd_v=0.6147, input_vds_v=1.4115, gm_vsd_v=0.5995, n1_v=0.59952, integrator_v=0.59871, ugf=3.2636e+05, phase_ugf=-109.48, dc_gain_db=147.51, ugf_khz=326.36, pm_deg=70.522, gain_ratio=7153.7, gm3_r3=6347, fz_hz=1462.2
+- input_vsd_v=0.6147, input_vds_v=1.4115, gm_vsd_v=0.5995, n1_v=0.59952, integrator_v=0.59871, ugf=3.2636e+05, phase_ugf=-109.48, dc_gain_db=147.51, ugf_khz=326.36, pm_deg=70.522, gain_ratio=7153.7, gm3_r3=6347, fz_hz=1462.2
+- row ugf: met on the schematic: 326.357 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin: met on the schematic: 70.5225 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio: met on the schematic: 7153.72 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gm3_r3: met on the schematic: 6347.03 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 7153.72 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6347.03 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 326.357 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row ugf_handover: met on the schematic: 326.357 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row ugf_top: met on the schematic: 326.357 kHz (at least 150) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_ground: met on the schematic: 70.5225 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_handover: met on the schematic: 70.5225 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_top: met on the schematic: 70.5225 deg (at least 50) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 6347.03 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 7153.72 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row fz_common_mode: met on the schematic: 1462.203 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 7153.72 (at least 2000) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6347.03 (at least 1500) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1462.203 Hz (at least 700) at slow_passives_low below_vdd=-1.0 common=0.0 phase=1.0
 
 ## loop phase=1 common=0 at fast_passives_high
 
 A row was missed (exit code 1).
 
-- input_vsd_v=0.25048, input_vds_v=1.2931, gm_vsd_v=0.18024, n1_v=0.47071, integrator_v=0.46896, ugf=2.1519e+05, phase_ugf=-101.1, dc_gain_db=143, ugf_khz=215.19, pm_deg=78.905, gain_ratio=3455.4, gm3_r3=3380.3, fz_hz=689.66
-- input_vsd_v=0.25048, input_vds_v=1.2931, gm_vsd_v=0.18024, n1_v=0.47071, integrator_v=0.46896, ugf=2.1519e+05, phase_ugf=-101.1, dc_gain_db=143, ugf_khz=215.19, pm_deg=78.905, gain_ratio=3455.4, gm3_r3=3380.3, fz_hz=689.66
-- row ugf: met on the schematic: 215.191 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin: met on the schematic: 78.9048 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio: met on the schematic: 3455.41 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row gm3_r3: met on the schematic: 3380.26 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 3455.41 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 3380.26 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 215.191 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row ugf_handover: met on the schematic: 215.191 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row ugf_top: met on the schematic: 215.191 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_ground: met on the schematic: 78.9048 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_handover: met on the schematic: 78.9048 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row phase_margin_top: met on the schematic: 78.9048 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 3380.26 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 3455.41 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row fz_common_mode: missed on the schematic: 689.6566 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
-- row fz: missed on the schematic: 689.6566 Hz (at least 700) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- input_vsd_v=0.2505, input_vds_v=1.2932, gm_vsd_v=0.18016, n1_v=0.4707, integrator_v=0.46885, ugf=2.1519e+05, phase_ugf=-101.09, dc_gain_db=142.94, ugf_khz=215.19, pm_deg=78.906, gain_ratio=3399.4, gm3_r3=3327.1, fz_hz=689.5
+- input_vsd_v=0.2505, input_vds_v=1.2932, gm_vsd_v=0.18016, n1_v=0.4707, integrator_v=0.46885, ugf=2.1519e+05, phase_ugf=-101.09, dc_gain_db=142.94, ugf_khz=215.19, pm_deg=78.906, gain_ratio=3399.4, gm3_r3=3327.1, fz_hz=689.5
+- row ugf: met on the schematic: 215.19 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin: met on the schematic: 78.9056 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio: met on the schematic: 3399.4 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row gm3_r3: met on the schematic: 3327.13 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 3399.4 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 3327.13 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 215.19 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row ugf_handover: met on the schematic: 215.19 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row ugf_top: met on the schematic: 215.19 kHz (at least 150) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_ground: met on the schematic: 78.9056 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_handover: met on the schematic: 78.9056 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row phase_margin_top: met on the schematic: 78.9056 deg (at least 50) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 3327.13 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 3399.4 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row fz_common_mode: missed on the schematic: 689.4992 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 3399.4 (at least 2000) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 3327.13 (at least 1500) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0 vdd=1.62
+- row fz: missed on the schematic: 689.4992 Hz (at least 700) at fast_passives_high below_vdd=-1.0 common=0.0 phase=1.0
 
 ## loop phase=1 below_vdd=0.9 at slow_hot
 
-- input_vsd_v=0.96145, input_vds_v=0.97422, gm_vsd_v=0.92339, n1_v=0.51332, integrator_v=0.51221, ugf=2.3982e+05, phase_ugf=-96.435, dc_gain_db=148.49, ugf_khz=239.82, pm_deg=83.565, gain_ratio=6587.1, gm3_r3=6282.9, fz_hz=1072.7
-- input_vsd_v=0.96145, input_vds_v=0.97422, gm_vsd_v=0.92339, n1_v=0.51332, integrator_v=0.51221, ugf=2.3982e+05, phase_ugf=-96.435, dc_gain_db=148.49, ugf_khz=239.82, pm_deg=83.565, gain_ratio=6587.1, gm3_r3=6282.9, fz_hz=1072.7
-- row ugf: met on the schematic: 239.817 kHz (at least 150) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 83.5647 deg (at least 50) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 6587.1 (at least 2000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 6282.93 (at least 1500) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 6587.1 (at least 2000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 6282.93 (at least 1500) at slow_hot below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 239.817 kHz (at least 150) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 239.817 kHz (at least 150) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 239.817 kHz (at least 150) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 83.5647 deg (at least 50) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 83.5647 deg (at least 50) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 83.5647 deg (at least 50) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 6282.93 (at least 1500) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 6587.1 (at least 2000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 1072.746 Hz (at least 700, at most 3000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
-- row fz: met on the schematic: 1072.746 Hz (at least 700) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- input_vsd_v=0.95739, input_vds_v=0.96896, gm_vsd_v=0.89579, n1_v=0.51332, integrator_v=0.51228, ugf=2.3936e+05, phase_ugf=-96.564, dc_gain_db=148.95, ugf_khz=239.36, pm_deg=83.436, gain_ratio=12819, gm3_r3=12216, fz_hz=1018
+- input_vsd_v=0.95739, input_vds_v=0.96896, gm_vsd_v=0.89579, n1_v=0.51332, integrator_v=0.51228, ugf=2.3936e+05, phase_ugf=-96.564, dc_gain_db=148.95, ugf_khz=239.36, pm_deg=83.436, gain_ratio=12819, gm3_r3=12216, fz_hz=1018
+- row ugf: met on the schematic: 239.363 kHz (at least 150) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 83.4356 deg (at least 50) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 12819 (at least 2000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 12215.5 (at least 1500) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 12819 (at least 2000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 12215.5 (at least 1500) at slow_hot below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 239.363 kHz (at least 150) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 239.363 kHz (at least 150) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 239.363 kHz (at least 150) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 83.4356 deg (at least 50) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 83.4356 deg (at least 50) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 83.4356 deg (at least 50) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 12215.5 (at least 1500) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 12819 (at least 2000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 1018.024 Hz (at least 700, at most 3000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 12819 (at least 2000) at slow_hot below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 12215.5 (at least 1500) at slow_hot below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1018.024 Hz (at least 700) at slow_hot below_vdd=0.9 common=0.3 phase=1.0
 
 ## loop phase=1 below_vdd=0.9 at fast_hot_low
 
-- input_vsd_v=0.84818, input_vds_v=0.89259, gm_vsd_v=0.79544, n1_v=0.4939, integrator_v=0.49252, ugf=3.5038e+05, phase_ugf=-102.14, dc_gain_db=150.35, ugf_khz=350.38, pm_deg=77.86, gain_ratio=6089.4, gm3_r3=5819.6, fz_hz=1606.1
-- input_vsd_v=0.84818, input_vds_v=0.89259, gm_vsd_v=0.79544, n1_v=0.4939, integrator_v=0.49252, ugf=3.5038e+05, phase_ugf=-102.14, dc_gain_db=150.35, ugf_khz=350.38, pm_deg=77.86, gain_ratio=6089.4, gm3_r3=5819.6, fz_hz=1606.1
-- row ugf: met on the schematic: 350.378 kHz (at least 150) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 77.86 deg (at least 50) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 6089.45 (at least 2000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 5819.59 (at least 1500) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 6089.45 (at least 2000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 5819.59 (at least 1500) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 350.378 kHz (at least 150) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 350.378 kHz (at least 150) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 350.378 kHz (at least 150) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 77.86 deg (at least 50) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 77.86 deg (at least 50) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 77.86 deg (at least 50) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 5819.59 (at least 1500) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 6089.45 (at least 2000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 1606.123 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
-- row fz: met on the schematic: 1606.123 Hz (at least 700) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- input_vsd_v=0.84679, input_vds_v=0.89064, gm_vsd_v=0.77672, n1_v=0.4939, integrator_v=0.49252, ugf=3.4993e+05, phase_ugf=-102.18, dc_gain_db=151.26, ugf_khz=349.94, pm_deg=77.82, gain_ratio=9354.8, gm3_r3=8951.7, fz_hz=1529
+- input_vsd_v=0.84679, input_vds_v=0.89064, gm_vsd_v=0.77672, n1_v=0.4939, integrator_v=0.49252, ugf=3.4993e+05, phase_ugf=-102.18, dc_gain_db=151.26, ugf_khz=349.94, pm_deg=77.82, gain_ratio=9354.8, gm3_r3=8951.7, fz_hz=1529
+- row ugf: met on the schematic: 349.935 kHz (at least 150) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 77.8196 deg (at least 50) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 9354.84 (at least 2000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 8951.66 (at least 1500) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 9354.84 (at least 2000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 8951.66 (at least 1500) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 349.935 kHz (at least 150) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 349.935 kHz (at least 150) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 349.935 kHz (at least 150) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 77.8196 deg (at least 50) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 77.8196 deg (at least 50) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 77.8196 deg (at least 50) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 8951.66 (at least 1500) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 9354.84 (at least 2000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 1528.979 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 9354.84 (at least 2000) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 8951.66 (at least 1500) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1528.979 Hz (at least 700) at fast_hot_low below_vdd=0.9 common=0.3 phase=1.0
 
 ## loop phase=1 below_vdd=0.9 at slow_passives_low
 
-- input_vsd_v=1.2027, input_vds_v=1.1682, gm_vsd_v=1.1879, n1_v=0.60793, integrator_v=0.60721, ugf=3.3104e+05, phase_ugf=-102.88, dc_gain_db=148.77, ugf_khz=331.04, pm_deg=77.122, gain_ratio=5162.4, gm3_r3=4433.7, fz_hz=2017
-- input_vsd_v=1.2027, input_vds_v=1.1682, gm_vsd_v=1.1879, n1_v=0.60793, integrator_v=0.60721, ugf=3.3104e+05, phase_ugf=-102.88, dc_gain_db=148.77, ugf_khz=331.04, pm_deg=77.122, gain_ratio=5162.4, gm3_r3=4433.7, fz_hz=2017
-- row ugf: met on the schematic: 331.035 kHz (at least 150) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 77.1219 deg (at least 50) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 5162.45 (at least 2000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 4433.72 (at least 1500) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 5162.45 (at least 2000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 4433.72 (at least 1500) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 331.035 kHz (at least 150) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 331.035 kHz (at least 150) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 331.035 kHz (at least 150) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 77.1219 deg (at least 50) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 77.1219 deg (at least 50) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 77.1219 deg (at least 50) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 4433.72 (at least 1500) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 5162.45 (at least 2000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 2016.997 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
-- row fz: met on the schematic: 2016.997 Hz (at least 700) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- input_vsd_v=1.1955, input_vds_v=1.1579, gm_vsd_v=1.1578, n1_v=0.60793, integrator_v=0.60735, ugf=3.3012e+05, phase_ugf=-103.16, dc_gain_db=151.91, ugf_khz=330.12, pm_deg=76.843, gain_ratio=15278, gm3_r3=13063, fz_hz=1956.9
+- input_vsd_v=1.1955, input_vds_v=1.1579, gm_vsd_v=1.1578, n1_v=0.60793, integrator_v=0.60735, ugf=3.3012e+05, phase_ugf=-103.16, dc_gain_db=151.91, ugf_khz=330.12, pm_deg=76.843, gain_ratio=15278, gm3_r3=13063, fz_hz=1956.9
+- row ugf: met on the schematic: 330.12 kHz (at least 150) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 76.8426 deg (at least 50) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 15277.9 (at least 2000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 13062.9 (at least 1500) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 15277.9 (at least 2000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 13062.9 (at least 1500) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 330.12 kHz (at least 150) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 330.12 kHz (at least 150) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 330.12 kHz (at least 150) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 76.8426 deg (at least 50) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 76.8426 deg (at least 50) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 76.8426 deg (at least 50) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 13062.9 (at least 1500) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 15277.9 (at least 2000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 1956.901 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 15277.9 (at least 2000) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 13062.9 (at least 1500) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1956.901 Hz (at least 700) at slow_passives_low below_vdd=0.9 common=0.3 phase=1.0
 
 ## loop phase=1 below_vdd=0.9 at fast_passives_high
 
-- input_vsd_v=0.85138, input_vds_v=0.89253, gm_vsd_v=0.79276, n1_v=0.47818, integrator_v=0.47674, ugf=2.1594e+05, phase_ugf=-96.703, dc_gain_db=147.4, ugf_khz=215.94, pm_deg=83.297, gain_ratio=7296, gm3_r3=6947.6, fz_hz=959.5
-- input_vsd_v=0.85138, input_vds_v=0.89253, gm_vsd_v=0.79276, n1_v=0.47818, integrator_v=0.47674, ugf=2.1594e+05, phase_ugf=-96.703, dc_gain_db=147.4, ugf_khz=215.94, pm_deg=83.297, gain_ratio=7296, gm3_r3=6947.6, fz_hz=959.5
-- row ugf: met on the schematic: 215.944 kHz (at least 150) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 83.2973 deg (at least 50) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 7295.98 (at least 2000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 6947.65 (at least 1500) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 7295.98 (at least 2000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 6947.65 (at least 1500) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 215.944 kHz (at least 150) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 215.944 kHz (at least 150) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 215.944 kHz (at least 150) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 83.2973 deg (at least 50) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 83.2973 deg (at least 50) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 83.2973 deg (at least 50) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 6947.65 (at least 1500) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 7295.98 (at least 2000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 959.496 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
-- row fz: met on the schematic: 959.496 Hz (at least 700) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- input_vsd_v=0.85048, input_vds_v=0.89119, gm_vsd_v=0.77567, n1_v=0.47818, integrator_v=0.47673, ugf=2.1567e+05, phase_ugf=-96.724, dc_gain_db=147.38, ugf_khz=215.67, pm_deg=83.276, gain_ratio=10400, gm3_r3=9914, fz_hz=913.38
+- input_vsd_v=0.85048, input_vds_v=0.89119, gm_vsd_v=0.77567, n1_v=0.47818, integrator_v=0.47673, ugf=2.1567e+05, phase_ugf=-96.724, dc_gain_db=147.38, ugf_khz=215.67, pm_deg=83.276, gain_ratio=10400, gm3_r3=9914, fz_hz=913.38
+- row ugf: met on the schematic: 215.668 kHz (at least 150) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 83.276 deg (at least 50) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 10399.8 (at least 2000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 9914 (at least 1500) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 10399.8 (at least 2000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 9914 (at least 1500) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 215.668 kHz (at least 150) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 215.668 kHz (at least 150) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 215.668 kHz (at least 150) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 83.276 deg (at least 50) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 83.276 deg (at least 50) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 83.276 deg (at least 50) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 9914 (at least 1500) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 10399.8 (at least 2000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 913.3799 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 10399.8 (at least 2000) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 9914 (at least 1500) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 913.3799 Hz (at least 700) at fast_passives_high below_vdd=0.9 common=0.3 phase=1.0
 
 ## loop phase=1 below_vdd=0 at slow_hot
 
-- input_vsd_v=1.1948, input_vds_v=0.33153, gm_vsd_v=1.084, n1_v=0.52129, integrator_v=0.51963, ugf=2.3091e+05, phase_ugf=-90.829, dc_gain_db=143.81, ugf_khz=230.91, pm_deg=89.171, gain_ratio=2552.2, gm3_r3=2279.5, fz_hz=854.86
-- input_vsd_v=1.1948, input_vds_v=0.33153, gm_vsd_v=1.084, n1_v=0.52129, integrator_v=0.51963, ugf=2.3091e+05, phase_ugf=-90.829, dc_gain_db=143.81, ugf_khz=230.91, pm_deg=89.171, gain_ratio=2552.2, gm3_r3=2279.5, fz_hz=854.86
-- row ugf: met on the schematic: 230.911 kHz (at least 150) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 89.1715 deg (at least 50) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 2552.25 (at least 2000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 2279.5 (at least 1500) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 2552.25 (at least 2000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 2279.5 (at least 1500) at slow_hot below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 230.911 kHz (at least 150) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 230.911 kHz (at least 150) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 230.911 kHz (at least 150) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 89.1715 deg (at least 50) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 89.1715 deg (at least 50) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 89.1715 deg (at least 50) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 2279.5 (at least 1500) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 2552.25 (at least 2000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 854.8563 Hz (at least 700, at most 3000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
-- row fz: met on the schematic: 854.8563 Hz (at least 700) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- input_vsd_v=1.1623, input_vds_v=0.28849, gm_vsd_v=1.0412, n1_v=0.52129, integrator_v=0.5213, ugf=2.3453e+05, phase_ugf=-91.846, dc_gain_db=147.75, ugf_khz=234.53, pm_deg=88.154, gain_ratio=9413.8, gm3_r3=8609.2, fz_hz=870.52
+- input_vsd_v=1.1623, input_vds_v=0.28849, gm_vsd_v=1.0412, n1_v=0.52129, integrator_v=0.5213, ugf=2.3453e+05, phase_ugf=-91.846, dc_gain_db=147.75, ugf_khz=234.53, pm_deg=88.154, gain_ratio=9413.8, gm3_r3=8609.2, fz_hz=870.52
+- row ugf: met on the schematic: 234.526 kHz (at least 150) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 88.1538 deg (at least 50) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 9413.77 (at least 2000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 8609.24 (at least 1500) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 9413.77 (at least 2000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 8609.24 (at least 1500) at slow_hot below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 234.526 kHz (at least 150) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 234.526 kHz (at least 150) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 234.526 kHz (at least 150) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 88.1538 deg (at least 50) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 88.1538 deg (at least 50) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 88.1538 deg (at least 50) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 8609.24 (at least 1500) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 9413.77 (at least 2000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 870.524 Hz (at least 700, at most 3000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 9413.77 (at least 2000) at slow_hot below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 8609.24 (at least 1500) at slow_hot below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 870.524 Hz (at least 700) at slow_hot below_vdd=0.0 common=0.3 phase=1.0
 
 ## loop phase=1 below_vdd=0 at fast_hot_low
 
-A row was missed (exit code 1).
-
-- input_vsd_v=1.1869, input_vds_v=0.29938, gm_vsd_v=1.0531, n1_v=0.50195, integrator_v=0.49951, ugf=3.2893e+05, phase_ugf=-95.28, dc_gain_db=141.88, ugf_khz=328.93, pm_deg=84.72, gain_ratio=1848.6, gm3_r3=1657.8, fz_hz=1396.7
-- input_vsd_v=1.1869, input_vds_v=0.29938, gm_vsd_v=1.0531, n1_v=0.50195, integrator_v=0.49951, ugf=3.2893e+05, phase_ugf=-95.28, dc_gain_db=141.88, ugf_khz=328.93, pm_deg=84.72, gain_ratio=1848.6, gm3_r3=1657.8, fz_hz=1396.7
-- row ugf: met on the schematic: 328.925 kHz (at least 150) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 84.7204 deg (at least 50) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio: missed on the schematic: 1848.62 (at least 2000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 1657.75 (at least 1500) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio_low_supply: missed on the schematic: 1848.62 (at least 2000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 1657.75 (at least 1500) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 328.925 kHz (at least 150) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 328.925 kHz (at least 150) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 328.925 kHz (at least 150) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 84.7204 deg (at least 50) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 84.7204 deg (at least 50) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 84.7204 deg (at least 50) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 1657.75 (at least 1500) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio_common_mode: missed on the schematic: 1848.62 (at least 2000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 1396.658 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
-- row fz: met on the schematic: 1396.658 Hz (at least 700) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- input_vsd_v=1.1515, input_vds_v=0.25009, gm_vsd_v=1.0125, n1_v=0.50195, integrator_v=0.50196, ugf=3.3961e+05, phase_ugf=-96.699, dc_gain_db=149.81, ugf_khz=339.61, pm_deg=83.301, gain_ratio=6645, gm3_r3=6358.4, fz_hz=1401.4
+- input_vsd_v=1.1515, input_vds_v=0.25009, gm_vsd_v=1.0125, n1_v=0.50195, integrator_v=0.50196, ugf=3.3961e+05, phase_ugf=-96.699, dc_gain_db=149.81, ugf_khz=339.61, pm_deg=83.301, gain_ratio=6645, gm3_r3=6358.4, fz_hz=1401.4
+- row ugf: met on the schematic: 339.607 kHz (at least 150) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 83.3008 deg (at least 50) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 6645.01 (at least 2000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 6358.37 (at least 1500) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 6645.01 (at least 2000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 6358.37 (at least 1500) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 339.607 kHz (at least 150) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 339.607 kHz (at least 150) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 339.607 kHz (at least 150) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 83.3008 deg (at least 50) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 83.3008 deg (at least 50) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 83.3008 deg (at least 50) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 6358.37 (at least 1500) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 6645.01 (at least 2000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 1401.416 Hz (at least 700, at most 3000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 6645.01 (at least 2000) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 6358.37 (at least 1500) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1401.416 Hz (at least 700) at fast_hot_low below_vdd=0.0 common=0.3 phase=1.0
 
 ## loop phase=1 below_vdd=0 at slow_passives_low
 
-- input_vsd_v=1.2992, input_vds_v=0.44329, gm_vsd_v=1.2377, n1_v=0.61643, integrator_v=0.616, ugf=3.2495e+05, phase_ugf=-96.201, dc_gain_db=145.98, ugf_khz=324.95, pm_deg=83.799, gain_ratio=3274.2, gm3_r3=2654.3, fz_hz=1697.5
-- input_vsd_v=1.2992, input_vds_v=0.44329, gm_vsd_v=1.2377, n1_v=0.61643, integrator_v=0.616, ugf=3.2495e+05, phase_ugf=-96.201, dc_gain_db=145.98, ugf_khz=324.95, pm_deg=83.799, gain_ratio=3274.2, gm3_r3=2654.3, fz_hz=1697.5
-- row ugf: met on the schematic: 324.949 kHz (at least 150) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 83.7988 deg (at least 50) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 3274.21 (at least 2000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 2654.29 (at least 1500) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 3274.21 (at least 2000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 2654.29 (at least 1500) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 324.949 kHz (at least 150) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 324.949 kHz (at least 150) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 324.949 kHz (at least 150) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 83.7988 deg (at least 50) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 83.7988 deg (at least 50) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 83.7988 deg (at least 50) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 2654.29 (at least 1500) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 3274.21 (at least 2000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 1697.528 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
-- row fz: met on the schematic: 1697.528 Hz (at least 700) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- input_vsd_v=1.2761, input_vds_v=0.41071, gm_vsd_v=1.2, n1_v=0.61643, integrator_v=0.61663, ugf=3.2342e+05, phase_ugf=-97.471, dc_gain_db=151.28, ugf_khz=323.42, pm_deg=82.529, gain_ratio=13118, gm3_r3=10586, fz_hz=1701.1
+- input_vsd_v=1.2761, input_vds_v=0.41071, gm_vsd_v=1.2, n1_v=0.61643, integrator_v=0.61663, ugf=3.2342e+05, phase_ugf=-97.471, dc_gain_db=151.28, ugf_khz=323.42, pm_deg=82.529, gain_ratio=13118, gm3_r3=10586, fz_hz=1701.1
+- row ugf: met on the schematic: 323.421 kHz (at least 150) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 82.5287 deg (at least 50) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 13118.2 (at least 2000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 10586.2 (at least 1500) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 13118.2 (at least 2000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 10586.2 (at least 1500) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 323.421 kHz (at least 150) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 323.421 kHz (at least 150) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 323.421 kHz (at least 150) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 82.5287 deg (at least 50) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 82.5287 deg (at least 50) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 82.5287 deg (at least 50) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 10586.2 (at least 1500) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 13118.2 (at least 2000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 1701.072 Hz (at least 700, at most 3000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 13118.2 (at least 2000) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 10586.2 (at least 1500) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 1701.072 Hz (at least 700) at slow_passives_low below_vdd=0.0 common=0.3 phase=1.0
 
 ## loop phase=1 below_vdd=0 at fast_passives_high
 
-- input_vsd_v=1.1874, input_vds_v=0.30904, gm_vsd_v=1.0519, n1_v=0.48626, integrator_v=0.48365, ugf=2.0663e+05, phase_ugf=-90.919, dc_gain_db=141.53, ugf_khz=206.63, pm_deg=89.081, gain_ratio=2049.1, gm3_r3=1880.1, fz_hz=839.93
-- input_vsd_v=1.1874, input_vds_v=0.30904, gm_vsd_v=1.0519, n1_v=0.48626, integrator_v=0.48365, ugf=2.0663e+05, phase_ugf=-90.919, dc_gain_db=141.53, ugf_khz=206.63, pm_deg=89.081, gain_ratio=2049.1, gm3_r3=1880.1, fz_hz=839.93
-- row ugf: met on the schematic: 206.629 kHz (at least 150) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin: met on the schematic: 89.0814 deg (at least 50) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio: met on the schematic: 2049.14 (at least 2000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row gm3_r3: met on the schematic: 1880.1 (at least 1500) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio_low_supply: met on the schematic: 2049.14 (at least 2000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
-- row gm3_r3_low_supply: met on the schematic: 1880.1 (at least 1500) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
-- row ugf_ground: met on the schematic: 206.629 kHz (at least 150) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row ugf_handover: met on the schematic: 206.629 kHz (at least 150) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row ugf_top: met on the schematic: 206.629 kHz (at least 150) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_ground: met on the schematic: 89.0814 deg (at least 50) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_handover: met on the schematic: 89.0814 deg (at least 50) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row phase_margin_top: met on the schematic: 89.0814 deg (at least 50) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row gm3_r3_common_mode: met on the schematic: 1880.1 (at least 1500) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row gain_ratio_common_mode: met on the schematic: 2049.14 (at least 2000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row fz_common_mode: met on the schematic: 839.9266 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
-- row fz: met on the schematic: 839.9266 Hz (at least 700) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- input_vsd_v=1.1519, input_vds_v=0.26095, gm_vsd_v=1.0103, n1_v=0.48625, integrator_v=0.48628, ugf=2.1383e+05, phase_ugf=-91.988, dc_gain_db=146.94, ugf_khz=213.83, pm_deg=88.012, gain_ratio=7919.7, gm3_r3=7744.2, fz_hz=844.4
+- input_vsd_v=1.1519, input_vds_v=0.26095, gm_vsd_v=1.0103, n1_v=0.48625, integrator_v=0.48628, ugf=2.1383e+05, phase_ugf=-91.988, dc_gain_db=146.94, ugf_khz=213.83, pm_deg=88.012, gain_ratio=7919.7, gm3_r3=7744.2, fz_hz=844.4
+- row ugf: met on the schematic: 213.828 kHz (at least 150) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin: met on the schematic: 88.0119 deg (at least 50) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio: met on the schematic: 7919.67 (at least 2000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row gm3_r3: met on the schematic: 7744.17 (at least 1500) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_low_supply: met on the schematic: 7919.67 (at least 2000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_low_supply: met on the schematic: 7744.17 (at least 1500) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row ugf_ground: met on the schematic: 213.828 kHz (at least 150) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row ugf_handover: met on the schematic: 213.828 kHz (at least 150) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row ugf_top: met on the schematic: 213.828 kHz (at least 150) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_ground: met on the schematic: 88.0119 deg (at least 50) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_handover: met on the schematic: 88.0119 deg (at least 50) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row phase_margin_top: met on the schematic: 88.0119 deg (at least 50) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row gm3_r3_common_mode: met on the schematic: 7744.17 (at least 1500) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode: met on the schematic: 7919.67 (at least 2000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row fz_common_mode: met on the schematic: 844.3975 Hz (at least 700, at most 3000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
+- row gain_ratio_common_mode_low_supply: met on the schematic: 7919.67 (at least 2000) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row gm3_r3_common_mode_low_supply: met on the schematic: 7744.17 (at least 1500) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0 vdd=1.62
+- row fz: met on the schematic: 844.3975 Hz (at least 700) at fast_passives_high below_vdd=0.0 common=0.3 phase=1.0
 
 ## cmfb at slow_hot
 
-- common_mode_v=0.6272, dc_loop_db=79.935, unity=37104, phase_unity=-75.789, unity_khz=37.104, pm_deg=104.21
-- row cmfb_pm: met on the schematic: 104.211 deg (at least 60) at slow_hot
+- common_mode_v=0.62712, dc_loop_db=80.151, unity=37106, phase_unity=-75.799, unity_khz=37.106, pm_deg=104.2
+- row cmfb_pm: met on the schematic: 104.201 deg (at least 60) at slow_hot
 
 ## cmfb at fast_hot_low
 
-- common_mode_v=0.63908, dc_loop_db=77.534, unity=49421, phase_unity=-85.053, unity_khz=49.421, pm_deg=94.947
-- row cmfb_pm: met on the schematic: 94.9469 deg (at least 60) at fast_hot_low
+- common_mode_v=0.63906, dc_loop_db=77.646, unity=49425, phase_unity=-85.054, unity_khz=49.425, pm_deg=94.946
+- row cmfb_pm: met on the schematic: 94.9462 deg (at least 60) at fast_hot_low
 
 ## cmfb at slow_passives_low
 
-- common_mode_v=0.4895, dc_loop_db=80.569, unity=59906, phase_unity=-83.643, unity_khz=59.906, pm_deg=96.357
-- row cmfb_pm: met on the schematic: 96.3574 deg (at least 60) at slow_passives_low
+- common_mode_v=0.48944, dc_loop_db=80.988, unity=59909, phase_unity=-83.65, unity_khz=59.909, pm_deg=96.35
+- row cmfb_pm: met on the schematic: 96.3496 deg (at least 60) at slow_passives_low
 
 ## cmfb at fast_passives_high
 
-- common_mode_v=0.61545, dc_loop_db=79.667, unity=32781, phase_unity=-84.337, unity_khz=32.781, pm_deg=95.662
-- row cmfb_pm: met on the schematic: 95.6625 deg (at least 60) at fast_passives_high
+- common_mode_v=0.61545, dc_loop_db=79.836, unity=32782, phase_unity=-84.337, unity_khz=32.782, pm_deg=95.663
+- row cmfb_pm: met on the schematic: 95.6626 deg (at least 60) at fast_passives_high
 
 ## integrator at slow_hot
 
-- n1_v=0.50916, integrator_v=0.50803, unity=5.3264e+06, phase_unity=-115.24, unity_mhz=5.3264, pm_deg=64.765, range_down_v=0.4441, range_up_v=0.49607
-- row integrator_pm: met on the schematic: 64.7648 deg (at least 60) at slow_hot
+- n1_v=0.50915, integrator_v=0.50792, unity=5.3306e+06, phase_unity=-115.17, unity_mhz=5.3305, pm_deg=64.831, range_down_v=0.44419, range_up_v=0.49596
+- row integrator_pm: met on the schematic: 64.8307 deg (at least 60) at slow_hot
 
 ## integrator at fast_hot_low
 
-- n1_v=0.4897, integrator_v=0.48824, unity=6.3114e+06, phase_unity=-117.57, unity_mhz=6.3114, pm_deg=62.428, range_down_v=0.385, range_up_v=0.48075
-- row integrator_pm: met on the schematic: 62.4284 deg (at least 60) at fast_hot_low
+- n1_v=0.4897, integrator_v=0.48814, unity=6.2951e+06, phase_unity=-117.47, unity_mhz=6.2951, pm_deg=62.529, range_down_v=0.3851, range_up_v=0.48065
+- row integrator_pm: met on the schematic: 62.5285 deg (at least 60) at fast_hot_low
 
 ## integrator at slow_passives_low
 
-- n1_v=0.60325, integrator_v=0.60254, unity=6.8814e+06, phase_unity=-112.2, unity_mhz=6.8814, pm_deg=67.795, range_down_v=0.39225, range_up_v=0.39652
-- row integrator_pm: met on the schematic: 67.7951 deg (at least 60) at slow_passives_low
+- n1_v=0.60324, integrator_v=0.60249, unity=6.8869e+06, phase_unity=-112.15, unity_mhz=6.8869, pm_deg=67.854, range_down_v=0.39229, range_up_v=0.39647
+- row integrator_pm: met on the schematic: 67.8542 deg (at least 60) at slow_passives_low
 
 ## integrator at fast_passives_high
 
-- n1_v=0.47395, integrator_v=0.47242, unity=5.0912e+06, phase_unity=-115.81, unity_mhz=5.0912, pm_deg=64.188, range_down_v=0.38796, range_up_v=0.4842
-- row integrator_pm: met on the schematic: 64.188 deg (at least 60) at fast_passives_high
+- n1_v=0.47395, integrator_v=0.47232, unity=5.0749e+06, phase_unity=-115.71, unity_mhz=5.0749, pm_deg=64.287, range_down_v=0.38805, range_up_v=0.4841
+- row integrator_pm: met on the schematic: 64.2871 deg (at least 60) at fast_passives_high
 
 ## cp at slow_hot
 
-- stage_v=0.64529, cp_ff=38.418, r3_limit_mohm=325.37
-- row cp: met on the schematic: 38.4178 fF (at most 75) at slow_hot
+- stage_v=0.63177, cp_ff=45.356, r3_limit_mohm=275.59
+- row cp: met on the schematic: 45.3565 fF (at most 75) at slow_hot
 
 ## cp at fast_hot_low
 
-- stage_v=0.6473, cp_ff=37.941, r3_limit_mohm=329.46
-- row cp: met on the schematic: 37.9408 fF (at most 75) at fast_hot_low
+- stage_v=0.64559, cp_ff=44.578, r3_limit_mohm=280.4
+- row cp: met on the schematic: 44.5784 fF (at most 75) at fast_hot_low
 
 ## cp at slow_passives_low
 
-- stage_v=0.50296, cp_ff=38.296, r3_limit_mohm=326.41
-- row cp: met on the schematic: 38.2959 fF (at most 75) at slow_passives_low
+- stage_v=0.48892, cp_ff=45.314, r3_limit_mohm=275.86
+- row cp: met on the schematic: 45.3136 fF (at most 75) at slow_passives_low
 
 ## cp at fast_passives_high
 
-- stage_v=0.62456, cp_ff=37.741, r3_limit_mohm=331.2
-- row cp: met on the schematic: 37.7414 fF (at most 75) at fast_passives_high
+- stage_v=0.62453, cp_ff=44.48, r3_limit_mohm=281.02
+- row cp: met on the schematic: 44.4803 fF (at most 75) at fast_passives_high
 
 ## switches at slow_hot
 
@@ -560,154 +598,180 @@ A row was missed (exit code 1).
 
 ## supply at slow_hot
 
-- isupply=-2.0564e-05, iq_ua=20.564
-- row supply_current: met on the schematic: 20.5635 uA (at most 26) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- isupply=-2.0563e-05, iq_ua=20.563
+- row supply_current: met on the schematic: 20.563 uA (at most 26) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- row supply_common_mode: met on the schematic: 20.563 uA (at most 26) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
 
 ## supply at fast_hot_low
 
 A row was missed (exit code 1).
 
-- isupply=-2.6241e-05, iq_ua=26.241
-- row supply_current: missed on the schematic: 26.2413 uA (at most 26) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- isupply=-2.624e-05, iq_ua=26.24
+- row supply_current: missed on the schematic: 26.24 uA (at most 26) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- row supply_common_mode: missed on the schematic: 26.24 uA (at most 26) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
 
 ## supply at slow_passives_low
 
-- isupply=-1.935e-05, iq_ua=19.351
-- row supply_current: met on the schematic: 19.3505 uA (at most 26) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- isupply=-1.935e-05, iq_ua=19.35
+- row supply_current: met on the schematic: 19.3499 uA (at most 26) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- row supply_common_mode: met on the schematic: 19.3499 uA (at most 26) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
 
 ## supply at fast_passives_high
 
-- isupply=-1.9549e-05, iq_ua=19.549
-- row supply_current: met on the schematic: 19.5493 uA (at most 26) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- isupply=-1.9548e-05, iq_ua=19.549
+- row supply_current: met on the schematic: 19.5485 uA (at most 26) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- row supply_common_mode: met on the schematic: 19.5485 uA (at most 26) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
 
 ## supply below_vdd=0 at slow_hot
 
-A row was missed (exit code 1).
-
-- isupply=-2.9029e-05, iq_ua=29.029
-- row supply_current: missed on the schematic: 29.0294 uA (at most 26) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
+- isupply=-2.5443e-05, iq_ua=25.444
+- row supply_current: met on the schematic: 25.4435 uA (at most 26) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
+- row supply_common_mode: met on the schematic: 25.4435 uA (at most 26) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
 
 ## supply below_vdd=0 at fast_hot_low
 
 A row was missed (exit code 1).
 
-- isupply=-3.704e-05, iq_ua=37.04
-- row supply_current: missed on the schematic: 37.0397 uA (at most 26) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
+- isupply=-3.2316e-05, iq_ua=32.316
+- row supply_current: missed on the schematic: 32.3159 uA (at most 26) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
+- row supply_common_mode: missed on the schematic: 32.3159 uA (at most 26) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
 
 ## supply below_vdd=0 at slow_passives_low
 
-A row was missed (exit code 1).
-
-- isupply=-2.6292e-05, iq_ua=26.292
-- row supply_current: missed on the schematic: 26.2921 uA (at most 26) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
+- isupply=-2.3274e-05, iq_ua=23.274
+- row supply_current: met on the schematic: 23.2737 uA (at most 26) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
+- row supply_common_mode: met on the schematic: 23.2737 uA (at most 26) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
 
 ## supply below_vdd=0 at fast_passives_high
 
-A row was missed (exit code 1).
-
-- isupply=-2.795e-05, iq_ua=27.95
-- row supply_current: missed on the schematic: 27.9496 uA (at most 26) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0
+- isupply=-2.4325e-05, iq_ua=24.325
+- row supply_current: met on the schematic: 24.3254 uA (at most 26) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0
+- row supply_common_mode: met on the schematic: 24.3254 uA (at most 26) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0
 
 ## settle at slow_hot
 
-- settle_us=753.97, gain_error_pct=0.0022801, gain_error_signed_pct=0.0022801
-- row settling: met on the schematic: 753.967 us (at most 1000) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
-- row gain_10: met on the schematic: 0.00228008 % (at most 0.1) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
-- row settling_ground: met on the schematic: 753.967 us (at most 1000) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
-- row settling_top: met on the schematic: 753.967 us (at most 1000) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- settle_us=752.84, gain_error_pct=0.0010437, gain_error_signed_pct=0.0010437
+- row settling: met on the schematic: 752.84 us (at most 1000) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- row gain_10: met on the schematic: 0.00104372 % (at most 0.1) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- row settling_ground: met on the schematic: 752.84 us (at most 1000) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- row settling_top: met on the schematic: 752.84 us (at most 1000) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
 
 ## settle at fast_hot_low
 
-- settle_us=486.25, gain_error_pct=0.00025718, gain_error_signed_pct=0.00025718
-- row settling: met on the schematic: 486.247 us (at most 1000) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
-- row gain_10: met on the schematic: 0.000257177 % (at most 0.1) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
-- row settling_ground: met on the schematic: 486.247 us (at most 1000) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
-- row settling_top: met on the schematic: 486.247 us (at most 1000) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- settle_us=485.79, gain_error_pct=0.00034324, gain_error_signed_pct=-0.00034324
+- row settling: met on the schematic: 485.793 us (at most 1000) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- row gain_10: met on the schematic: 0.00034324 % (at most 0.1) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- row settling_ground: met on the schematic: 485.793 us (at most 1000) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- row settling_top: met on the schematic: 485.793 us (at most 1000) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
 
 ## settle at slow_passives_low
 
-- settle_us=398.01, gain_error_pct=0.00010655, gain_error_signed_pct=0.00010655
-- row settling: met on the schematic: 398.014 us (at most 1000) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
-- row gain_10: met on the schematic: 0.000106545 % (at most 0.1) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
-- row settling_ground: met on the schematic: 398.014 us (at most 1000) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
-- row settling_top: met on the schematic: 398.014 us (at most 1000) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- settle_us=394.61, gain_error_pct=8.506e-05, gain_error_signed_pct=-8.506e-05
+- row settling: met on the schematic: 394.606 us (at most 1000) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- row gain_10: met on the schematic: 8.50597e-05 % (at most 0.1) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- row settling_ground: met on the schematic: 394.606 us (at most 1000) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- row settling_top: met on the schematic: 394.606 us (at most 1000) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
 
 ## settle at fast_passives_high
 
-- settle_us=774.24, gain_error_pct=0.0025979, gain_error_signed_pct=0.0025979
-- row settling: met on the schematic: 774.239 us (at most 1000) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
-- row gain_10: met on the schematic: 0.00259795 % (at most 0.1) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
-- row settling_ground: met on the schematic: 774.239 us (at most 1000) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
-- row settling_top: met on the schematic: 774.239 us (at most 1000) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- settle_us=773.45, gain_error_pct=0.001399, gain_error_signed_pct=0.001399
+- row settling: met on the schematic: 773.445 us (at most 1000) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- row gain_10: met on the schematic: 0.00139896 % (at most 0.1) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- row settling_ground: met on the schematic: 773.445 us (at most 1000) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- row settling_top: met on the schematic: 773.445 us (at most 1000) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
 
 ## offset at slow_hot
 
-- ibias=9.2955e-13, ibias_pa=0.92955, offset_uv=0.6302, offset_signed_uv=0.6302, offset_drift_uv=3.2038e-06, ripple_mvpp=1.0595
-- row offset_ground: met on the schematic: 0.630197 uV (at most 30) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
-- row offset_top: met on the schematic: 0.630197 uV (at most 30) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- ibias=-2.1268e-12, ibias_pa=-2.1268, offset_uv=0.65599, offset_signed_uv=0.65599, offset_drift_uv=2.235e-05, ripple_mvpp=0.0046092
+- row offset_ground: met on the schematic: 0.655993 uV (at most 30) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- row offset_top: met on the schematic: 0.655993 uV (at most 30) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- row ripple_ground: met on the schematic: 0.00460917 mV (at most 0.1) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
+- row ripple_top: met on the schematic: 0.00460917 mV (at most 0.1) at slow_hot below_vdd=-1.0 common=0.3 skew=0.0
 
 ## offset at fast_hot_low
 
-- ibias=8.7197e-13, ibias_pa=0.87197, offset_uv=0.55202, offset_signed_uv=0.55202, offset_drift_uv=-3.656e-05, ripple_mvpp=0.89898
-- row offset_ground: met on the schematic: 0.552016 uV (at most 30) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
-- row offset_top: met on the schematic: 0.552016 uV (at most 30) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- ibias=-2.1757e-12, ibias_pa=-2.1757, offset_uv=0.58222, offset_signed_uv=0.58222, offset_drift_uv=-0.0001184, ripple_mvpp=0.0054759
+- row offset_ground: met on the schematic: 0.582225 uV (at most 30) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- row offset_top: met on the schematic: 0.582225 uV (at most 30) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- row ripple_ground: met on the schematic: 0.00547591 mV (at most 0.1) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
+- row ripple_top: met on the schematic: 0.00547591 mV (at most 0.1) at fast_hot_low below_vdd=-1.0 common=0.3 skew=0.0
 
 ## offset at slow_passives_low
 
-- ibias=-9.888e-13, ibias_pa=-0.9888, offset_uv=0.29067, offset_signed_uv=0.29067, offset_drift_uv=0.00018895, ripple_mvpp=1.1306
-- row offset_ground: met on the schematic: 0.290674 uV (at most 30) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
-- row offset_top: met on the schematic: 0.290674 uV (at most 30) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- ibias=-4.0776e-12, ibias_pa=-4.0776, offset_uv=0.30504, offset_signed_uv=0.30504, offset_drift_uv=5.2115e-05, ripple_mvpp=0.0053276
+- row offset_ground: met on the schematic: 0.305039 uV (at most 30) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- row offset_top: met on the schematic: 0.305039 uV (at most 30) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- row ripple_ground: met on the schematic: 0.00532755 mV (at most 0.1) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
+- row ripple_top: met on the schematic: 0.00532755 mV (at most 0.1) at slow_passives_low below_vdd=-1.0 common=0.3 skew=0.0
 
 ## offset at fast_passives_high
 
-- ibias=9.8152e-13, ibias_pa=0.98152, offset_uv=0.69396, offset_signed_uv=0.69396, offset_drift_uv=1.3306e-06, ripple_mvpp=0.98491
-- row offset_ground: met on the schematic: 0.693962 uV (at most 30) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
-- row offset_top: met on the schematic: 0.693962 uV (at most 30) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- ibias=-2.0725e-12, ibias_pa=-2.0725, offset_uv=0.71475, offset_signed_uv=0.71475, offset_drift_uv=7.2902e-06, ripple_mvpp=0.0050662
+- row offset_ground: met on the schematic: 0.714752 uV (at most 30) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- row offset_top: met on the schematic: 0.714752 uV (at most 30) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- row ripple_ground: met on the schematic: 0.00506617 mV (at most 0.1) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
+- row ripple_top: met on the schematic: 0.00506617 mV (at most 0.1) at fast_passives_high below_vdd=-1.0 common=0.3 skew=0.0
 
 ## offset common=0 at slow_hot
 
-- ibias=-6.5433e-12, ibias_pa=-6.5433, offset_uv=0.58828, offset_signed_uv=0.58828, offset_drift_uv=9.9048e-05, ripple_mvpp=1.1072
-- row offset_ground: met on the schematic: 0.588278 uV (at most 30) at slow_hot below_vdd=-1.0 common=0.0 skew=0.0
-- row offset_top: met on the schematic: 0.588278 uV (at most 30) at slow_hot below_vdd=-1.0 common=0.0 skew=0.0
+- ibias=-6.5975e-12, ibias_pa=-6.5975, offset_uv=0.64992, offset_signed_uv=0.64992, offset_drift_uv=-0.00010117, ripple_mvpp=0.0049613
+- row offset_ground: met on the schematic: 0.649916 uV (at most 30) at slow_hot below_vdd=-1.0 common=0.0 skew=0.0
+- row offset_top: met on the schematic: 0.649916 uV (at most 30) at slow_hot below_vdd=-1.0 common=0.0 skew=0.0
+- row ripple_ground: met on the schematic: 0.00496135 mV (at most 0.1) at slow_hot below_vdd=-1.0 common=0.0 skew=0.0
+- row ripple_top: met on the schematic: 0.00496135 mV (at most 0.1) at slow_hot below_vdd=-1.0 common=0.0 skew=0.0
 
 ## offset common=0 at fast_hot_low
 
-- ibias=-6.656e-12, ibias_pa=-6.656, offset_uv=0.74099, offset_signed_uv=0.74099, offset_drift_uv=5.2556e-05, ripple_mvpp=0.94045
-- row offset_ground: met on the schematic: 0.740991 uV (at most 30) at fast_hot_low below_vdd=-1.0 common=0.0 skew=0.0
-- row offset_top: met on the schematic: 0.740991 uV (at most 30) at fast_hot_low below_vdd=-1.0 common=0.0 skew=0.0
+- ibias=-6.7164e-12, ibias_pa=-6.7164, offset_uv=0.81324, offset_signed_uv=0.81324, offset_drift_uv=3.7577e-06, ripple_mvpp=0.005713
+- row offset_ground: met on the schematic: 0.81324 uV (at most 30) at fast_hot_low below_vdd=-1.0 common=0.0 skew=0.0
+- row offset_top: met on the schematic: 0.81324 uV (at most 30) at fast_hot_low below_vdd=-1.0 common=0.0 skew=0.0
+- row ripple_ground: met on the schematic: 0.00571299 mV (at most 0.1) at fast_hot_low below_vdd=-1.0 common=0.0 skew=0.0
+- row ripple_top: met on the schematic: 0.00571299 mV (at most 0.1) at fast_hot_low below_vdd=-1.0 common=0.0 skew=0.0
 
 ## offset common=0 at slow_passives_low
 
-- ibias=-6.4957e-12, ibias_pa=-6.4957, offset_uv=0.22918, offset_signed_uv=0.22918, offset_drift_uv=-7.0635e-06, ripple_mvpp=1.2084
-- row offset_ground: met on the schematic: 0.229183 uV (at most 30) at slow_passives_low below_vdd=-1.0 common=0.0 skew=0.0
-- row offset_top: met on the schematic: 0.229183 uV (at most 30) at slow_passives_low below_vdd=-1.0 common=0.0 skew=0.0
+- ibias=-6.6027e-12, ibias_pa=-6.6027, offset_uv=0.27255, offset_signed_uv=0.27255, offset_drift_uv=0.00020311, ripple_mvpp=0.0053865
+- row offset_ground: met on the schematic: 0.272546 uV (at most 30) at slow_passives_low below_vdd=-1.0 common=0.0 skew=0.0
+- row offset_top: met on the schematic: 0.272546 uV (at most 30) at slow_passives_low below_vdd=-1.0 common=0.0 skew=0.0
+- row ripple_ground: met on the schematic: 0.00538647 mV (at most 0.1) at slow_passives_low below_vdd=-1.0 common=0.0 skew=0.0
+- row ripple_top: met on the schematic: 0.00538647 mV (at most 0.1) at slow_passives_low below_vdd=-1.0 common=0.0 skew=0.0
 
 ## offset common=0 at fast_passives_high
 
-- ibias=-6.3426e-12, ibias_pa=-6.3426, offset_uv=0.86201, offset_signed_uv=0.86201, offset_drift_uv=1.9059e-05, ripple_mvpp=1.03
-- row offset_ground: met on the schematic: 0.862013 uV (at most 30) at fast_passives_high below_vdd=-1.0 common=0.0 skew=0.0
-- row offset_top: met on the schematic: 0.862013 uV (at most 30) at fast_passives_high below_vdd=-1.0 common=0.0 skew=0.0
+- ibias=-6.4005e-12, ibias_pa=-6.4005, offset_uv=0.92904, offset_signed_uv=0.92904, offset_drift_uv=2.5149e-05, ripple_mvpp=0.0056585
+- row offset_ground: met on the schematic: 0.929036 uV (at most 30) at fast_passives_high below_vdd=-1.0 common=0.0 skew=0.0
+- row offset_top: met on the schematic: 0.929036 uV (at most 30) at fast_passives_high below_vdd=-1.0 common=0.0 skew=0.0
+- row ripple_ground: met on the schematic: 0.0056585 mV (at most 0.1) at fast_passives_high below_vdd=-1.0 common=0.0 skew=0.0
+- row ripple_top: met on the schematic: 0.0056585 mV (at most 0.1) at fast_passives_high below_vdd=-1.0 common=0.0 skew=0.0
 
 ## offset below_vdd=0 at slow_hot
 
-- ibias=2.4891e-11, ibias_pa=24.891, offset_uv=0.96411, offset_signed_uv=0.96411, offset_drift_uv=1.2615e-05, ripple_mvpp=0.91013
-- row offset_ground: met on the schematic: 0.96411 uV (at most 30) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
-- row offset_top: met on the schematic: 0.96411 uV (at most 30) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
+- ibias=8.7136e-12, ibias_pa=8.7136, offset_uv=0.64647, offset_signed_uv=0.64647, offset_drift_uv=0.00014175, ripple_mvpp=0.0069354
+- row offset_ground: met on the schematic: 0.646467 uV (at most 30) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
+- row offset_top: met on the schematic: 0.646467 uV (at most 30) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
+- row ripple_ground: met on the schematic: 0.00693539 mV (at most 0.1) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
+- row ripple_top: met on the schematic: 0.00693539 mV (at most 0.1) at slow_hot below_vdd=0.0 common=0.3 skew=0.0
 
 ## offset below_vdd=0 at fast_hot_low
 
-- ibias=2.7976e-11, ibias_pa=27.976, offset_uv=1.4743, offset_signed_uv=1.4743, offset_drift_uv=-5.0567e-05, ripple_mvpp=0.7588
-- row offset_ground: met on the schematic: 1.4743 uV (at most 30) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
-- row offset_top: met on the schematic: 1.4743 uV (at most 30) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
+- ibias=1.1236e-11, ibias_pa=11.236, offset_uv=1.07, offset_signed_uv=1.07, offset_drift_uv=2.6572e-06, ripple_mvpp=0.0033426
+- row offset_ground: met on the schematic: 1.07002 uV (at most 30) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
+- row offset_top: met on the schematic: 1.07002 uV (at most 30) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
+- row ripple_ground: met on the schematic: 0.00334265 mV (at most 0.1) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
+- row ripple_top: met on the schematic: 0.00334265 mV (at most 0.1) at fast_hot_low below_vdd=0.0 common=0.3 skew=0.0
 
 ## offset below_vdd=0 at slow_passives_low
 
-- ibias=2.2795e-11, ibias_pa=22.795, offset_uv=0.75731, offset_signed_uv=0.75731, offset_drift_uv=2.0498e-05, ripple_mvpp=0.88373
-- row offset_ground: met on the schematic: 0.757312 uV (at most 30) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
-- row offset_top: met on the schematic: 0.757312 uV (at most 30) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
+- ibias=6.6021e-12, ibias_pa=6.6021, offset_uv=0.44724, offset_signed_uv=0.44724, offset_drift_uv=1.795e-05, ripple_mvpp=0.0041896
+- row offset_ground: met on the schematic: 0.447244 uV (at most 30) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
+- row offset_top: met on the schematic: 0.447244 uV (at most 30) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
+- row ripple_ground: met on the schematic: 0.00418962 mV (at most 0.1) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
+- row ripple_top: met on the schematic: 0.00418962 mV (at most 0.1) at slow_passives_low below_vdd=0.0 common=0.3 skew=0.0
 
 ## offset below_vdd=0 at fast_passives_high
 
-- ibias=2.7203e-11, ibias_pa=27.203, offset_uv=1.1462, offset_signed_uv=1.1462, offset_drift_uv=-1.1435e-05, ripple_mvpp=0.84656
-- row offset_ground: met on the schematic: 1.1462 uV (at most 30) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0
-- row offset_top: met on the schematic: 1.1462 uV (at most 30) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0
+- ibias=1.0604e-11, ibias_pa=10.604, offset_uv=0.81207, offset_signed_uv=0.81207, offset_drift_uv=-1.5302e-05, ripple_mvpp=0.0085708
+- row offset_ground: met on the schematic: 0.81207 uV (at most 30) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0
+- row offset_top: met on the schematic: 0.81207 uV (at most 30) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0
+- row ripple_ground: met on the schematic: 0.00857082 mV (at most 0.1) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0
+- row ripple_top: met on the schematic: 0.00857082 mV (at most 0.1) at fast_passives_high below_vdd=0.0 common=0.3 skew=0.0

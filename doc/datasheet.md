@@ -75,7 +75,7 @@ extracted). A ripple-reduction loop, not yet built, would widen this tolerance.
 The chopped path averages its own offset away only while the clocks run. If the clocks stop,
 the amplifier keeps working with the choppers held, but the gm stage's offset is no longer
 modulated and reaches the input almost in full. Over ten mismatch seeds at tt that offset has a
-sigma of 0.65 mV (`make characterize` of 2026-12-24, doc/characterization.md), against
+sigma of 0.72 mV (`make characterize` of 2026-12-24, doc/characterization.md), against
 about 1 uV while chopping. After the clocks restart, the chop-period average settles as after a
 step, within about a millisecond.
 
@@ -217,22 +217,22 @@ The input common-mode range, measured while chopping in gain 100 with every 0.1 
 
 | corner | range | worst offset in range | lowest UGF over the range |
 |---|---|---|---|
-| tt | 0 V to 1.80 V | 0.81 uV | 270 kHz |
-| slow_cold | 0 V to 1.62 V | 0.73 uV | 189 kHz |
-| fast_hot | 0 V to 1.98 V | 1.14 uV | 356 kHz |
+| tt | 0 V to 1.80 V | 0.45 uV | 270 kHz |
+| slow_cold | 0 V to 1.62 V | 0.44 uV | 189 kHz |
+| fast_hot | 0 V to 1.98 V | 0.68 uV | 365 kHz |
 
 ![Offset and UGF against the input common mode](common_mode.png)
 
 Transistors on nominal devices, chop_core extracted, from `make common-mode`
-(corners/common_mode.py, 2026-12-23), which writes doc/common_mode.md with every point. The
-offset comes from the offset bench while chopping, and UGF from the loop bench with the choppers
+(corners/common_mode.py, run of 2026-12-24 that ended at 08:38 UTC), which writes
+doc/common_mode.md with every point. The offset comes from the offset bench while chopping, and UGF from the loop bench with the choppers
 held in phase 1. The offset rows of the sign-off run hold it over mismatch seeds at 0 V and at
 vdd.
 
 The input bias current, the mean current into inp over whole chop periods, rises linearly with
-the common mode, from -7 pA at 0 V through -1.6 pA at 0.3 V to +25 pA at vdd at tt (-6 pA to
-+23 pA at slow_cold, -8 pA to +32 pA at fast_hot, same runs). Through a 10 kohm source it moves
-the input by under 0.4 uV.
+the common mode, from -7.1 pA at 0 V through -4.7 pA at 0.3 V to +7.3 pA at vdd at tt (-6.4 pA
+to +6.5 pA at slow_cold, -8.2 pA to +11.6 pA at fast_hot, same runs). Through a 10 kohm source it
+moves the input by under 0.12 uV.
 
 ## Integrator figures
 
@@ -248,18 +248,18 @@ Transistors, chop_core extracted, from `make characterize` of 2026-12-24 (doc/ch
 | figure | condition | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | supply current (uA) | gain 100, chopping, mean over four whole chop periods | 20.34 | 14.28 | 27.42 |
-| lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01019 | 0.009369 | 0.01067 |
+| lowest output (V) | gain 10, incremental gain within 1 % of its mid-supply value, choppers held, slow ramps | 0.01019 | 0.009364 | 0.01067 |
 | highest output (V) | as above | 1.753 | 1.578 | 1.926 |
 | lowest input common mode (V) | gain 100, offset within 100 uV of its value at 0.3 V and open-loop gain above 100 dB, choppers held, slow ramps | error | error | error |
 | highest input common mode (V) | as above | error | error | error |
-| PSRR at DC (dB) | gain 100, chopping, 50 mV supply step | 140.5 | 133.3 | 138.8 |
-| PSRR at 1 kHz (dB) | 50 mV supply sine, output over the nominal gain | 78.02 | 75.22 | 79.57 |
-| CMRR at DC (dB) | 50 mV common-mode step | 122.6 | 120.7 | 123.5 |
-| CMRR at 1 kHz (dB) | 50 mV common-mode sine, output over the nominal gain | 73.4 | 70.22 | 76.49 |
-| power-up time (us) | gain 10, 10 us supply and clock ramp, to 0.1 % of the final output | 769 | 928.4 | 564.9 |
-| recovery from the top rail (us) | gain 10, 200 us overload, to 0.1 % of the final output | 787.4 | 604.8 | 866.4 |
-| recovery from the bottom rail (us) | as above | 1119 | 1170 | 985.3 |
-| offset with the clocks stopped (uV) | gain 100, phase 1 held, nominal devices | -0.1562 | -0.1332 | -0.07736 |
+| PSRR at DC (dB) | gain 100, chopping, 50 mV supply step | 139.8 | 162.6 | 137.5 |
+| PSRR at 1 kHz (dB) | 50 mV supply sine, output over the nominal gain | 78.01 | 75.21 | 79.56 |
+| CMRR at DC (dB) | 50 mV common-mode step | 151.1 | 136.3 | 151.1 |
+| CMRR at 1 kHz (dB) | 50 mV common-mode sine, output over the nominal gain | 73.42 | 70.24 | 76.52 |
+| power-up time (us) | gain 10, 10 us supply and clock ramp, to 0.1 % of the final output | 772.2 | 937.9 | 569.7 |
+| recovery from the top rail (us) | gain 10, 200 us overload, to 0.1 % of the final output | 788.5 | 644.5 | 796.9 |
+| recovery from the bottom rail (us) | as above | 1026 | 1089 | 920.8 |
+| offset with the clocks stopped (uV) | gain 100, phase 1 held, nominal devices | 1.541 | 1.024 | 1.96 |
 
 <!-- end of characterization table -->
 
@@ -295,11 +295,10 @@ tests/cases/test_model.py shows a short Icarus run (`iverilog -g2012`).
 
 `make spectrum` (crisp_chop/spectrum.py) runs the model for one second in gain 100 at tt with a
 100 uV tone at 31 Hz and its noise on, and writes the plot and doc/spectrum.md. At mismatch
-sample 1 the model's 20 kHz ripple is 0.25 mV peak at the output, against 0.57 mV for the
-transistors' offset bench at the same sample, which also carries the drawn core's ripple on
-nominal devices (case L1 of doc/design_review.rst) that the model leaves out. Its noise floor
-from 100 Hz to 300 Hz is 140 nV/rtHz referred to the input, an estimate from .noise
-(doc/spectrum.md, 2026-12-23).
+sample 1 the model's 20 kHz ripple is 0.78 mV peak at the output, against 0.40 mV for the
+transistors' offset bench at the same sample. The model overstates it by about two, and the cause
+was not traced. Its noise floor from 100 Hz to 300 Hz is 139 nV/rtHz referred to the input, an
+estimate from .noise (doc/spectrum.md, 2026-12-24).
 
 ## Typical curves
 
@@ -362,12 +361,13 @@ table above).
 
 ## Area
 
-chop_core is drawn and measures 126.6 um by 117.2 um, 14,838 um2, from its own sign-off
-(`signoff run signoff/chop_core.toml`, 2026-12-23). The other blocks are not drawn. The sum of
-their device areas (W times L of every transistor, resistor and capacitor, without spacing or
-wiring) is 52,037 um2, of which the MIM capacitors Cc, Cint and Cmatch are 47,158 um2. That sum
-is an estimate from the schematics by `python3 -m crisp_chop.area`, so expect the drawn amplifier
-to be somewhat larger than 66,900 um2. Neither figure is a specification limit.
+chop_core is drawn and measures 130.2 um by 146.8 um, 19,113 um2, from its own sign-off
+(`signoff run signoff/chop_core.toml` in `make signoff`, 2026-12-24). The other blocks are not
+drawn. The sum of their device areas (W times L of every transistor, resistor and capacitor,
+without spacing or wiring) is 52,097 um2, of which the MIM capacitors Cc, Cint and Cmatch are
+47,158 um2. That sum is an estimate from the schematics by `python3 -m crisp_chop.area`, so
+expect the drawn amplifier to be somewhat larger than 71,200 um2. Neither figure is a
+specification limit.
 
 ## Known limitations
 
@@ -389,6 +389,6 @@ figures rest on.
 - ngspice drops res_xhigh_po's temperature coefficient, so the gm stage's degeneration does not
   drift in simulation as it will in silicon.
 - With the choppers swapping Cp, the chopped path's low-frequency gain over the wideband path
-  is about 2,600 in the model (predicted_gain_ratio of the model bench in the sign-off run, from
-  extracted block figures), against about 7,500 with the choppers frozen (the gain_ratio row,
+  is about 2,400 in the model (predicted_gain_ratio of the model bench in the sign-off run, from
+  extracted block figures), against about 7,400 with the choppers frozen (the gain_ratio row,
   transistors), because 1 / (2 fchop Cp) on each side then limits R3.
