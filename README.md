@@ -203,8 +203,9 @@ Both commands first install the Python packages of requirements.txt into a local
 .venv, and every make target runs Python from there. `.ci/run` installs the Debian packages
 that it uses (make, patch, python3-venv, iverilog), builds the same environment with
 `make venv`, runs `make test`, draws chop_core and runs both sign-off configurations. On a clean
-clone with an empty HOME on eight cores it took 25 min 4 s of wall time and ended SIGNOFF PASS
-for both configurations (2026-12-24).
+clone of commit 88ee469 with an empty HOME on eight cores it took 11 min 5 s of wall time and
+70.6 CPU-minutes (`/usr/bin/time` around `.ci/run`), printed no transient-fallback start and
+ended SIGNOFF PASS for both configurations (2026-12-24).
 
 Every bench target first draws chop_core with Magic (`make layout`), because the benches
 simulate its extracted netlist. Every bench has its own target (`make offset CORNER=slow_cold`,
