@@ -305,6 +305,15 @@ proc pair_gates {prefix a_track b_track} {
     return [list [gates ${prefix}_low_b 0 $last] [gates ${prefix}_high_a 0 $last]]
 }
 
+# Set a pair's track heights from a table of low-row net, high-row net and offset from the low
+# row. The high row's tracks are the low row's reflected about the centre line.
+proc reflect_tracks {low_prefix high_prefix low centre table} {
+    foreach {low_net high_net offset} $table {
+        set ::${low_prefix}_$low_net [expr {$low + $offset}]
+        set ::${high_prefix}_$high_net [expr {2 * $centre - $low - $offset}]
+    }
+}
+
 # Kit devices
 set nmos sky130_fd_pr__nfet_01v8
 set nmos_lvt sky130_fd_pr__nfet_01v8_lvt
@@ -390,11 +399,8 @@ set nres_y [expr {$mirror_high + 7.0}]
 set npair_low [expr {$nres_y + 8.7}]
 set npair_high [expr {$npair_low + 8.4}]
 set npair_mid [expr {($npair_low + $npair_high) / 2.0}]
-foreach {low high offset} {edge edge -2.4 sourcep sourcen -1.6 sourcen sourcep -0.8 topp topn 0.0 \
-        topn topp 0.8 vss vss 1.6} {
-    set nl_$low [expr {$npair_low + $offset}]
-    set nh_$high [expr {2 * $npair_mid - $npair_low - $offset}]
-}
+reflect_tracks nl nh $npair_low $npair_mid {edge edge -2.4 sourcep sourcen -1.6 sourcen sourcep -0.8 \
+        topp topn 0.0 topn topp 0.8 vss vss 1.6}
 set ng_gatep [expr {$npair_mid - 0.5}]
 set ng_gaten [expr {$npair_mid + 0.5}]
 
@@ -402,11 +408,8 @@ set ng_gaten [expr {$npair_mid + 0.5}]
 set pair_low [expr {$npair_high + 13.2}]
 set pair_tap [expr {$pair_low + 8.8}]
 set pair_high [expr {$pair_low + 17.6}]
-foreach {low high offset} {edge edge -6.9 foldp foldn -6.1 foldn foldp -5.1 sourcen sourcep 5.0 \
-        sourcep sourcen 6.0} {
-    set l_$low [expr {$pair_low + $offset}]
-    set h_$high [expr {2 * $pair_tap - $pair_low - $offset}]
-}
+reflect_tracks l h $pair_low $pair_tap {edge edge -6.9 foldp foldn -6.1 foldn foldp -5.1 \
+        sourcen sourcep 5.0 sourcep sourcen 6.0}
 set g_gatep [expr {$pair_tap - 0.5}]
 set g_gaten [expr {$pair_tap + 0.5}]
 
