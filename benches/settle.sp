@@ -5,8 +5,10 @@ crisp-chop settling, gain 10, 50 mV step, chopping
 .option reltol=1e-5
 
 * Supply and a 50 mV step that moves the output from vdd/2 - 0.25 V to vdd/2 + 0.25 V
+* A negative input_step gives the falling step, from vdd/2 + 0.25 V to vdd/2 - 0.25 V.
 .include common.sp
-vsig sig 0 pwl(0 {input_common-25m} 400u {input_common-25m} 400.1u {input_common+25m})
+.param input_step=50m
+vsig sig 0 pwl(0 {input_common-input_step/2} 400u {input_common-input_step/2} 400.1u {input_common+input_step/2})
 rsource sig inp 10k
 
 * Gain 10 around mid-supply
@@ -15,7 +17,7 @@ xnetwork out inn ref 0 gain10
 cload out 0 20p
 
 xdut inp inn out phi1 phi1_b phi2 phi2_b vdd 0 crisp_chop
-.nodeset v(out)={vdd/2-0.25} v(inn)={input_common-25m}
+.nodeset v(out)={vdd/2-5*input_step} v(inn)={input_common-input_step/2}
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 """Model bench: block runs, the model's step and the transistors' step."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -12,6 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SETTLE_DECK = ROOT / "benches" / "settle.sp"
 STOP = 2e-3
 STOP_TOLERANCE = 0.5e-6
+
+# Input step of both runs, the settle deck's own input_step unless a row sets it
+STEP = 50e-3
 
 
 def report(message):
@@ -26,6 +30,19 @@ def _environment():
     return {name: os.environ[name] for name in names}
 
 
+def _input_step():
+    text = os.environ.get("SIGNOFF_INPUT_STEP")
+    if text is None:
+        return STEP
+    try:
+        step = float(text)
+    except ValueError:
+        raise extract.ExtractError(f"$SIGNOFF_INPUT_STEP is not a number: {text!r}") from None
+    if not (math.isfinite(step) and step != 0):
+        raise extract.ExtractError(f"$SIGNOFF_INPUT_STEP must be a finite, nonzero step, not {text!r}")
+    return step
+
+
 def _settle_time(path):
     wave = read_waveform(path, ("time", "clock", "vin", "out"))
     check_stop(wave, STOP, STOP_TOLERANCE)
@@ -38,7 +55,9 @@ def main():
         folder = Path(environment["SIGNOFF_DIR"])
         header = environment["SIGNOFF_HEADER"]
         netlist = environment["SIGNOFF_NETLIST"]
-        report(f"model: corner {environment['SIGNOFF_CORNER']}, seed {os.environ.get('SIGNOFF_SEED', 'nominal')}")
+        step = _input_step()
+        report(f"model: corner {environment['SIGNOFF_CORNER']}, seed {os.environ.get('SIGNOFF_SEED', 'nominal')}, "
+               f"input step {step * 1e3:+.4g} mV")
 
         # Derive the model's parameters from the blocks at this corner
         parameters = extract.extract_all(header, netlist, folder / "blocks", os.environ)
@@ -47,13 +66,13 @@ def main():
         # Run the model's gain-10 step
         text = model.overrides(parameters, 10, network=parameters.network)
         model.run(model.STEP_BENCH, folder, text,
-                  {"VDD": parameters.vdd, "WAVEFORM": '"model_settle.txt"'}, report)
+                  {"VDD": parameters.vdd, "STEP": step, "WAVEFORM": '"model_settle.txt"'}, report)
         model_result = _settle_time(folder / "model_settle.txt")
         report(f"model: settles in {model_result.time * 1e6:.1f} us")
 
         # Run the transistors' gain-10 step
         report("model: running the transistor settling deck")
-        deck.run(deck.build(header, netlist, SETTLE_DECK), folder, "settle")
+        deck.run(deck.build(header, netlist, SETTLE_DECK, {"input_step": step}), folder, "settle")
         transistor_result = _settle_time(folder / "settle.txt")
         report(f"model: transistors settle in {transistor_result.time * 1e6:.1f} us")
     except (deck.DeckError, extract.ExtractError, model.ModelError,
