@@ -21,7 +21,8 @@ CLOAD = 20e-12
 
 LEVELS = ("inp_v", "inn_v", "n1_v", "out_v", "integrator_v", "intp_v", "intn_v")
 WIDEBAND = (
-    "gm1", "i1_max", "vos1", "g1", "c1", "cin", "gm2", "g2", "i2_max", "c2", "cc", "rnull",
+    "gm1", "i1_sink", "i1_source", "vos1", "g1", "c1", "cin",
+    "gm2", "g2", "i2_max", "c2", "cc", "rnull",
 )
 CHOPPED = (
     "gm3", "i3_max", "vos3", "r3_stage",
@@ -57,10 +58,12 @@ class Parameters:
 
     # Wideband path
     # gm1 is the current drawn out of n1 per volt of inp - inn, and i1 = gm1 (vid + vos1).
-    # g1 and c1 leave out Rz and the Miller branch, cc holds the driver's gate-drain
-    # capacitance, and c2 holds the output wire but not the load.
+    # i1_sink is the most that the input stage draws out of n1, i1_source the most that it
+    # drives into n1. g1 and c1 leave out Rz and the Miller branch, cc holds the driver's
+    # gate-drain capacitance, and c2 holds the output wire but not the load.
     gm1: float
-    i1_max: float
+    i1_sink: float
+    i1_source: float
     vos1: float
     g1: float
     c1: float

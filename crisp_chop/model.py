@@ -14,7 +14,7 @@ RECORD_BENCH = ROOT / "model" / "tb_record.sv"
 # Model parameters taken from the block runs, by their names in crisp_chop.extract
 FROM_BLOCKS = (
     "vdd", "temp", "rs", "cload",
-    "gm1", "i1_max", "vos1", "g1", "c1", "cin",
+    "gm1", "i1_sink", "i1_source", "vos1", "g1", "c1", "cin",
     "gm2", "g2", "i2_max", "c2", "cc", "rnull",
     "gm3", "i3_max", "vos3", "r3_stage", "cp", "fchop",
     "gmi", "gi", "rz", "cint", "cmatch", "c_int_in", "c_int_out",

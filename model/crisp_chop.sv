@@ -18,7 +18,8 @@ module crisp_chop_model #(
 
     // Wideband path
     parameter real GM1 = 14.0e-6,
-    parameter real I1_MAX = 3.0e-6,
+    parameter real I1_SINK = 3.0e-6,
+    parameter real I1_SOURCE = 0.5e-6,
     parameter real VOS1 = 0.0,
     parameter real G1 = 10.0e-9,
     parameter real C1 = 0.2e-12,
@@ -108,13 +109,19 @@ module crisp_chop_model #(
     integer seed;
 
     // Large-signal currents
+    // The input stage clips at I1_SINK drawing out of n1 and at I1_SOURCE driving into it,
+    // both with the slope GM1 at zero.
+    function automatic real input_limit(input real x);
+        input_limit = (x >= 0.0) ? I1_SINK : I1_SOURCE;
+    endfunction
+
     function automatic real input_current(input real x);
-        input_current = I1_MAX * $tanh(GM1 * x / I1_MAX);
+        input_current = input_limit(x) * $tanh(GM1 * x / input_limit(x));
     endfunction
 
     function automatic real input_slope(input real x);
         real t;
-        t = $tanh(GM1 * x / I1_MAX);
+        t = $tanh(GM1 * x / input_limit(x));
         input_slope = GM1 * (1.0 - t * t);
     endfunction
 

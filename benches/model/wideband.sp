@@ -78,9 +78,13 @@ alter vhold_integrator dc = $&n1_level
 alter @vdiff[pwl] = [ 0 0 1m -0.3 1.2m -0.3 ]
 tran 10u 1.2m
 .include ../rail_check.sp
-let i1_max = (vhold_n1#branch[length(vhold_n1#branch) - 1] - {$rising}.vhold_n1#branch[length({$rising}.vhold_n1#branch) - 1])/2
+
+* The stage sinks its whole tail out of n1 but sources only its folded branch into it
+let i1_sink = -{$rising}.vhold_n1#branch[length({$rising}.vhold_n1#branch) - 1]
+let i1_source = vhold_n1#branch[length(vhold_n1#branch) - 1]
 let vos1 = -{$rising}.vhold_n1#branch[0]/{$input}.gm1 - ({$rising}.v(inp)[0] - {$rising}.v(inn)[0])
-print i1_max
+print i1_sink
+print i1_source
 print vos1
 
 * Turn the driver off to leave the pull-up current

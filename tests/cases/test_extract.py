@@ -8,7 +8,7 @@ from crisp_chop import extract
 from crisp_chop.noise import NoiseError, NoiseSummary
 
 WIDEBAND = {
-    "gm1": 20e-6, "i1_max": 2.5e-6, "vos1": -4.5e-4, "g1": 0.25e-6, "c1": 0.35e-12,
+    "gm1": 20e-6, "i1_sink": 2.9e-6, "i1_source": 0.47e-6, "vos1": -4.5e-4, "g1": 0.25e-6, "c1": 0.35e-12,
     "cin": 2.8e-12, "gm2": 85e-6, "g2": 0.65e-6, "i2_max": 4.3e-6, "c2": 0.13e-12,
     "cc": 1.2732395447e-11, "rnull": 20e3,
 }
@@ -173,7 +173,7 @@ def test_file_round_trip(tmp_path):
     assert lines[0] == "vdd 1.8"
     assert lines[6] == "network 1.02"
     assert lines[7].startswith("gm1 ")
-    assert len(lines) == 33
+    assert len(lines) == 34
     assert extract.Parameters.read(path) == original
 
 
