@@ -56,7 +56,7 @@ def main():
         header = environment["SIGNOFF_HEADER"]
         netlist = environment["SIGNOFF_NETLIST"]
         step = _input_step()
-        report(f"model: corner {environment['SIGNOFF_CORNER']}, seed {os.environ.get('SIGNOFF_SEED', 'nominal')}, "
+        report(f"model: corner {environment['SIGNOFF_CORNER']}, seed {os.environ.get('SIGNOFF_SEED') or 'nominal'}, "
                f"input step {step * 1e3:+.4g} mV")
 
         # Derive the model's parameters from the blocks at this corner
@@ -82,6 +82,7 @@ def main():
 
     error = (model_result.time - transistor_result.time) / transistor_result.time
     figures = [
+        ("input_step_mv", step * 1e3),
         ("model_settle_us", model_result.time * 1e6),
         ("transistor_settle_us", transistor_result.time * 1e6),
         ("settle_error_pct", abs(error) * 100),

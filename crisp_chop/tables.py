@@ -218,37 +218,63 @@ MODEL_FIGURES = (
     ("transistor_settle_us", "transistors' settling time (us)"),
     ("settle_error_pct", "difference (%)"),
 )
+STEP_FIGURE = "input_step_mv"
+DIRECTIONS = ("rising", "falling")
+
+
+def _model_corner(folder, corners):
+    """The corner whose run folder this is: its name, or its name followed by settings."""
+    matches = [corner for corner in corners if folder.name == corner or folder.name.startswith(corner + "_")]
+    return max(matches, key=len) if matches else None
 
 
 def model_figures(spec_folder, corners):
-    """The model bench's printed settling times at each corner, from its own run folders."""
+    """The model bench's printed settling times, by figure, corner and step direction."""
     found = {}
-    for corner in corners:
-        log = spec_folder / "model" / corner / "command.log"
-        if not log.is_file():
+    model = spec_folder / "model"
+    folders = sorted(path for path in model.iterdir() if path.is_dir()) if model.is_dir() else []
+    for folder in folders:
+        corner = _model_corner(folder, corners)
+        log = folder / "command.log"
+        if corner is None or not log.is_file():
             continue
+        printed = {}
         for line in log.read_text().splitlines():
             name, _, field = line.partition("=")
-            if name.strip() in dict(MODEL_FIGURES) and field.strip():
+            name = name.strip()
+            if (name in dict(MODEL_FIGURES) or name == STEP_FIGURE) and field.strip():
                 try:
-                    found[(name.strip(), corner)] = float(field)
+                    printed[name] = float(field)
                 except ValueError:
-                    raise TablesError(f"{log}: {name.strip()} has no number: {field.strip()!r}") from None
+                    raise TablesError(f"{log}: {name} has no number: {field.strip()!r}") from None
+        if not printed:
+            continue
+        if STEP_FIGURE not in printed or printed[STEP_FIGURE] == 0:
+            raise TablesError(f"{log}: no nonzero {STEP_FIGURE}, so the step's direction is unknown")
+        direction = DIRECTIONS[printed.pop(STEP_FIGURE) < 0]
+        for name, value in printed.items():
+            if (name, corner, direction) in found:
+                raise TablesError(f"{log}: a second {direction} step at {corner}")
+            found[(name, corner, direction)] = value
     return found
 
 
 def model_table(figures, corners):
     lines = [
-        "The model against the transistors, gain 10, 50 mV step (model bench of the same run; the"
-        " model's parameters come from block runs at each corner with chop_core extracted):",
+        "The model against the transistors in gain 10, for a 50 mV rising step (the output from"
+        " vdd/2 - 0.25 V to vdd/2 + 0.25 V, row model_settling) and a 50 mV falling step (from"
+        " vdd/2 + 0.25 V to vdd/2 - 0.25 V, row model_settling_falling). Both come from the model"
+        " bench of the same run, whose model parameters come from block runs at each corner with"
+        " chop_core extracted:",
         "",
         "| Figure | " + " | ".join(corners) + " |",
         "|---|" + "---|" * len(corners),
     ]
-    for name, label in MODEL_FIGURES:
-        cells = [figure(figures[(name, corner)]) if (name, corner) in figures else "not measured"
-                 for corner in corners]
-        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    for direction in DIRECTIONS:
+        for name, label in MODEL_FIGURES:
+            cells = [figure(figures[(name, corner, direction)]) if (name, corner, direction) in figures
+                     else "not measured" for corner in corners]
+            lines.append(f"| {direction} step, {label} | " + " | ".join(cells) + " |")
     return lines
 
 

@@ -110,27 +110,51 @@ def test_document_without_markers_fails(tmp_path):
     assert document.read_text() == "no table here\n"
 
 
-def write_model_log(folder, corner, text):
-    log = folder / "model" / corner / "command.log"
+def write_model_log(folder, name, text):
+    log = folder / "model" / name / "command.log"
     log.parent.mkdir(parents=True)
     log.write_text(text)
 
 
-def test_model_figures_are_read_per_corner(tmp_path):
+def test_model_figures_are_read_per_corner_and_direction(tmp_path):
     from crisp_chop.tables import model_figures, model_table
 
-    write_model_log(tmp_path, "tt", "model: running\nmodel_settle_us = 565.8\ntransistor_settle_us = 577.7\nsettle_error_pct = 2.07\n")
-    write_model_log(tmp_path, "fast_hot", "settle_error_pct = 6.62\n")
-    found = model_figures(tmp_path, ["tt", "slow_cold", "fast_hot"])
-    assert found[("model_settle_us", "tt")] == 565.8
-    assert found[("settle_error_pct", "fast_hot")] == 6.62
+    write_model_log(tmp_path, "tt", "model: running\ninput_step_mv = 50\nmodel_settle_us = 565.8\n"
+                    "transistor_settle_us = 577.7\nsettle_error_pct = 2.07\n")
+    write_model_log(tmp_path, "tt_input_step_-0.05", "input_step_mv = -50\nsettle_error_pct = 3.67\n")
+    write_model_log(tmp_path, "fast_hot", "input_step_mv = 50\nsettle_error_pct = 6.62\n")
+    write_model_log(tmp_path, "slow_cold_input_step_-0.05", "input_step_mv = -50\nsettle_error_pct = 4.9\n")
+    found = model_figures(tmp_path, ["tt", "slow", "slow_cold", "fast_hot"])
+    assert found[("model_settle_us", "tt", "rising")] == 565.8
+    assert found[("settle_error_pct", "tt", "falling")] == 3.67
+    assert found[("settle_error_pct", "fast_hot", "rising")] == 6.62
+    assert found[("settle_error_pct", "slow_cold", "falling")] == 4.9
+    assert not any(corner == "slow" for _, corner, _ in found)
     lines = model_table(found, ["tt", "slow_cold", "fast_hot"])
-    assert "| difference (%) | 2.07 | not measured | 6.62 |" in lines
+    assert "| rising step, difference (%) | 2.07 | not measured | 6.62 |" in lines
+    assert "| falling step, difference (%) | 3.67 | 4.90 | not measured |" in lines
 
 
 def test_garbled_model_figure_fails(tmp_path):
     from crisp_chop.tables import model_figures
 
-    write_model_log(tmp_path, "tt", "settle_error_pct = two\n")
+    write_model_log(tmp_path, "tt", "input_step_mv = 50\nsettle_error_pct = two\n")
     with pytest.raises(TablesError):
+        model_figures(tmp_path, ["tt"])
+
+
+def test_model_figures_without_the_step_fail(tmp_path):
+    from crisp_chop.tables import model_figures
+
+    write_model_log(tmp_path, "tt", "settle_error_pct = 2.07\n")
+    with pytest.raises(TablesError, match="direction"):
+        model_figures(tmp_path, ["tt"])
+
+
+def test_two_runs_of_one_direction_fail(tmp_path):
+    from crisp_chop.tables import model_figures
+
+    write_model_log(tmp_path, "tt", "input_step_mv = -50\nsettle_error_pct = 2.07\n")
+    write_model_log(tmp_path, "tt_input_step_-0.05", "input_step_mv = -50\nsettle_error_pct = 3.67\n")
+    with pytest.raises(TablesError, match="second falling"):
         model_figures(tmp_path, ["tt"])
