@@ -260,12 +260,15 @@ def model_figures(spec_folder, corners):
 
 
 def model_table(figures, corners):
-    lines = [
+    caption = (
         "The model against the transistors in gain 10, for a 50 mV rising step (the output from"
         " vdd/2 - 0.25 V to vdd/2 + 0.25 V, row model_settling) and a 50 mV falling step (from"
         " vdd/2 + 0.25 V to vdd/2 - 0.25 V, row model_settling_falling). Both come from the model"
         " bench of the same run, whose model parameters come from block runs at each corner with"
-        " chop_core extracted:",
+        " chop_core extracted:"
+    )
+    lines = [
+        textwrap.fill(caption, 96, break_on_hyphens=False),
         "",
         "| Figure | " + " | ".join(corners) + " |",
         "|---|" + "---|" * len(corners),

@@ -452,9 +452,9 @@ Review of the rail-to-rail design as landed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A fresh reviewer ran the landed rail-to-rail design on a clone with chop_core extracted and
-found the cases T1 to T6. Their failing figures come from main at that landing. Unless a row
-names another run, the figures after the fix come from the sign-off run of 2026-12-24
-(``make signoff``), with chop_core extracted from its layout.
+found the cases T1 to T6, and the model's falling step later showed T7. Their failing figures
+come from main at that landing. Unless a row names another run, the figures after the fix come
+from the sign-off run of 2026-12-24 (``make signoff``), with chop_core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -525,3 +525,8 @@ names another run, the figures after the fix come from the sign-off run of 2026-
      - The CI time recorded in the README: a clean-clone ``.ci/run`` took 11 min 5 s of wall
        time and 70.6 CPU-minutes on eight cores, against 25 minutes and 178 CPU-minutes, with
        no row losing a corner, seed or setting.
+   * - T7
+     - Minor. The model settled a falling step 16.2 % faster than the transistors at tt,
+       because gm1's clip took the mean of two unequal limits.
+     - gm1 clips at the input stage's own sink and source limits.
+     - Row ``model_settling_falling``, every corner.

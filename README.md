@@ -62,7 +62,7 @@ signoff` to bring the table up to date.
 | ugf | at least 150 | 272 | 194 | 368 | kHz | schematic | met |
 | phase_margin | at least 50 | 78.1 | 78.6 | 75.6 | deg | schematic | met |
 | settling | at most 1000 | 568 | 627 | 481 | us | schematic | met |
-| model_settling | at most 15 | 0.406 | 3.45 | 2.69 | % | schematic | met |
+| model_settling | at most 15 | 2.10 | 1.46 | 4.22 | % | schematic | met |
 | gain_100 | at most 0.1 | 0.00954 | not required | not required | % | schematic | met |
 | gain_10 | at most 0.1 | 0.000413 | 0.000143 | 0.000420 | % | schematic | met |
 | integrator_pm | at least 60 | 65.4 | 69.6 | 61.8 | deg | schematic | met |
@@ -71,13 +71,19 @@ signoff` to bring the table up to date.
 | ripple (stretch) | at most 2 | 1.98 | 1.26 | 3.34 | mV | schematic | stretch missed |
 | noise (stretch) | at most 80 | 129 | 130 | 121 | nV/rtHz | schematic | stretch missed |
 
-The model against the transistors, gain 10, 50 mV step (model bench of the same run; the model's parameters come from block runs at each corner with chop_core extracted):
+The model against the transistors in gain 10, for a 50 mV rising step (the output from vdd/2 -
+0.25 V to vdd/2 + 0.25 V, row model_settling) and a 50 mV falling step (from vdd/2 + 0.25 V to
+vdd/2 - 0.25 V, row model_settling_falling). Both come from the model bench of the same run,
+whose model parameters come from block runs at each corner with chop_core extracted:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model settling time (us) | 565 | 649 | 468 |
-| transistors' settling time (us) | 568 | 627 | 481 |
-| difference (%) | 0.406 | 3.45 | 2.69 |
+| rising step, model settling time (us) | 556 | 637 | 461 |
+| rising step, transistors' settling time (us) | 568 | 627 | 481 |
+| rising step, difference (%) | 2.10 | 1.46 | 4.22 |
+| falling step, model settling time (us) | 649 | 747 | 534 |
+| falling step, transistors' settling time (us) | 674 | 784 | 550 |
+| falling step, difference (%) | 3.67 | 4.63 | 2.89 |
 
 The project's own rows, which hold the budgets between the blocks:
 
@@ -115,6 +121,7 @@ The project's own rows, which hold the budgets between the blocks:
 | chop_in_ron | at most 50 | 8.35 | 28.1 | 5.39 | kohm | as configured | met |
 | offset_skew | at most 30 | 2.62 | not required | not required | uV | schematic | met |
 | fz | at least 700 | 979 | 906 | 1155 | Hz | schematic | met |
+| model_settling_falling | at most 15 | 3.67 | 4.63 | 2.89 | % | schematic | met |
 | rz_tempco | at least 300 | 496 | not required | not required | ppm/K | as configured | met |
 
 <!-- end of results table -->
@@ -139,15 +146,16 @@ the extracted core. It measures 130.2 um by 146.8 um, 19,113 um2 (not a specific
 The picture is doc/chop_core_layout.png. Both configurations ended SIGNOFF PASS in that run, no
 operating point fell back to ngspice's transient start, and `signoff/pending` is empty.
 
-The real-number model, model/crisp_chop.sv, takes its parameters from block runs at each corner
-and settles within 0.4 %, 3.5 % and 2.7 % of the transistors at tt, slow_cold and fast_hot (the
-model_settling row above). `make spectrum` runs it for one second at tt and writes its output
-spectrum (doc/spectrum.png, doc/spectrum.md). The datasheet, doc/datasheet.md, gives how to
-connect and clock the amplifier, every figure above, and the figures an integrator needs beside
-them (output swing, PSRR and CMRR, power-up and overload recovery, and the offset when the
-clocks stop), which `make characterize` runs outside CI into doc/characterization.md. `make
-common-mode` measures the input common-mode range while chopping at every corner, with the input
-bias current, into doc/common_mode.md and doc/common_mode.png.
+The real-number model, model/crisp_chop.sv, takes its parameters from block runs at each corner.
+It settles within 2.1 %, 1.5 % and 4.2 % of the transistors at tt, slow_cold and fast_hot after
+a 50 mV rising step, and within 3.7 %, 4.6 % and 2.9 % after a falling one (rows model_settling
+and model_settling_falling of the sign-off run above). `make spectrum` runs it for one second at
+tt and writes its output spectrum (doc/spectrum.png, doc/spectrum.md). The datasheet,
+doc/datasheet.md, gives how to connect and clock the amplifier, every figure above, and the
+figures an integrator needs beside them (output swing, PSRR and CMRR, power-up and overload
+recovery, and the offset when the clocks stop), which `make characterize` runs outside CI into
+doc/characterization.md. `make common-mode` measures the input common-mode range while chopping
+at every corner, with the input bias current, into doc/common_mode.md and doc/common_mode.png.
 
 The crossing corners (ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and the passives crossed
 against the transistors) are run outside CI by `make crossings` and recorded in

@@ -23,9 +23,12 @@ sets.
   alone.
 - A stopped clock leaves the choppers in whichever phase they held. The clockstop bench holds
   phase 1.
-- The folded input stage can source into n1 only its branch current (0.5 uA at tt) but can sink
-  its whole tail, while the model's tanh clip on gm1 is symmetric and takes the mean of the two
-  limits. A large step that slews the input stage is therefore modelled only roughly.
+- The folded input stage can source into n1 only its branch current but can sink its whole tail,
+  so a falling step slews the Miller loop longer than a rising one. The model's tanh clip on gm1
+  takes each limit on its own side (i1_source and i1_sink, from the wideband block deck at the
+  corner in force) with the slope gm1 at zero, and the model bench compares both directions
+  (rows model_settling and model_settling_falling). The clip's knee between the two limits is
+  the tanh's, not the stage's own curve.
 - The model takes gm1 and gm3 at 0.3 V input. Between 0 V and vdd gm1 moves by less than 7 % and
   gm3 more near the hand-over, which the model does not follow.
 - The datasheet benches in corners/characterize.toml take the input common mode from `common`

@@ -107,7 +107,7 @@ signoff` to bring the table up to date.
 | ugf | at least 150 | 272 | 194 | 368 | kHz | schematic | met |
 | phase_margin | at least 50 | 78.1 | 78.6 | 75.6 | deg | schematic | met |
 | settling | at most 1000 | 568 | 627 | 481 | us | schematic | met |
-| model_settling | at most 15 | 0.406 | 3.45 | 2.69 | % | schematic | met |
+| model_settling | at most 15 | 2.10 | 1.46 | 4.22 | % | schematic | met |
 | gain_100 | at most 0.1 | 0.00954 | not required | not required | % | schematic | met |
 | gain_10 | at most 0.1 | 0.000413 | 0.000143 | 0.000420 | % | schematic | met |
 | integrator_pm | at least 60 | 65.4 | 69.6 | 61.8 | deg | schematic | met |
@@ -116,13 +116,19 @@ signoff` to bring the table up to date.
 | ripple (stretch) | at most 2 | 1.98 | 1.26 | 3.34 | mV | schematic | stretch missed |
 | noise (stretch) | at most 80 | 129 | 130 | 121 | nV/rtHz | schematic | stretch missed |
 
-The model against the transistors, gain 10, 50 mV step (model bench of the same run; the model's parameters come from block runs at each corner with chop_core extracted):
+The model against the transistors in gain 10, for a 50 mV rising step (the output from vdd/2 -
+0.25 V to vdd/2 + 0.25 V, row model_settling) and a 50 mV falling step (from vdd/2 + 0.25 V to
+vdd/2 - 0.25 V, row model_settling_falling). Both come from the model bench of the same run,
+whose model parameters come from block runs at each corner with chop_core extracted:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model settling time (us) | 565 | 649 | 468 |
-| transistors' settling time (us) | 568 | 627 | 481 |
-| difference (%) | 0.406 | 3.45 | 2.69 |
+| rising step, model settling time (us) | 556 | 637 | 461 |
+| rising step, transistors' settling time (us) | 568 | 627 | 481 |
+| rising step, difference (%) | 2.10 | 1.46 | 4.22 |
+| falling step, model settling time (us) | 649 | 747 | 534 |
+| falling step, transistors' settling time (us) | 674 | 784 | 550 |
+| falling step, difference (%) | 3.67 | 4.63 | 2.89 |
 
 The project's own rows, which hold the budgets between the blocks:
 
@@ -160,6 +166,7 @@ The project's own rows, which hold the budgets between the blocks:
 | chop_in_ron | at most 50 | 8.35 | 28.1 | 5.39 | kohm | as configured | met |
 | offset_skew | at most 30 | 2.62 | not required | not required | uV | schematic | met |
 | fz | at least 700 | 979 | 906 | 1155 | Hz | schematic | met |
+| model_settling_falling | at most 15 | 3.67 | 4.63 | 2.89 | % | schematic | met |
 | rz_tempco | at least 300 | 496 | not required | not required | ppm/K | as configured | met |
 
 <!-- end of results table -->
@@ -275,21 +282,23 @@ figures refer the output to the input by the nominal gain of 100.
 ## The model
 
 model/crisp_chop.sv is a real-number SystemVerilog model of the amplifier in its non-inverting
-connection, for your own system simulations. It holds the wideband path (gm1, Cc with its
-nulling resistor, gm2 and the class-A limit, the load), the chopped path (input modulation,
-gm3 with its own offset and its clip at the top loads' current, chop_out demodulation, the
-integrator with Cint and Cmatch, the resistance 1 / (2 fchop Cp) that chop_out's swaps put
-across the integrator's inputs, and Rz into n1), the wideband offset, the feedback network and
-the source resistance. Every node is stepped by backward Euler at a fixed 100 ns, so that the
-100 ns non-overlap gap is one whole step. Each step linearises the large-signal currents about
-the last step and solves the wideband nodes together, so the loop carries no step of delay.
-Input-referred white noise sources, sized from .noise and seeded, can be switched on.
+connection, for your own system simulations. It holds the wideband path (gm1 with its clip at
+the input stage's own sink and source currents, Cc with its nulling resistor, gm2 and the
+class-A limit, the load), the chopped path (input modulation, gm3 with its own offset and its
+clip at the top loads' current, chop_out demodulation, the integrator with Cint and Cmatch, the
+resistance 1 / (2 fchop Cp) that chop_out's swaps put across the integrator's inputs, and Rz
+into n1), the wideband offset, the feedback network and the source resistance. Every node is
+stepped by backward Euler at a fixed 100 ns, so that the 100 ns non-overlap gap is one whole
+step. Each step linearises the large-signal currents about the last step and solves the wideband
+nodes together, so the loop carries no step of delay. Input-referred white noise sources, sized
+from .noise and seeded, can be switched on.
 
 The model bench (`make model CORNER=...`) derives every parameter from short block runs at the
 corner in force, runs the model's gain-10 step and the transistors' own settling deck, and
-prints both settling times. The parameters it used are in its run folder as
-model_parameters.txt, and crisp_chop/model.py writes them as the model's parameter overrides.
-tests/cases/test_model.py shows a short Icarus run (`iverilog -g2012`).
+prints both settling times, once for a 50 mV rising step and once for a falling one (`--at
+input_step=-0.05`). The parameters it used are in its run folder as model_parameters.txt, and
+crisp_chop/model.py writes them as the model's parameter overrides. tests/cases/test_model.py
+shows a short Icarus run (`iverilog -g2012`).
 
 ![One-second output spectrum from the model at tt](spectrum.png)
 

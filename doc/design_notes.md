@@ -318,13 +318,13 @@ cascode cuts off, so its fold node floats on the pair's triode edge, and Newton'
 path there from the point before. Finer steps made it worse: at 10 mV the wideband deck fell over
 on all 31 points and ran for 6.5 minutes (scratch run of the generated deck). Both decks now ramp
 the input over 1 ms with the nodes held and read the end of the ramp. The wideband deck then runs
-in 4 s with no fallback and reads i1_max = 1.18 uA at slow_cold, and the model settles within
-3.1 %, 0.7 % and 2.9 % of the transistors at slow_cold, tt and fast_hot (`signoff sim
-signoff/crisp_chop.toml model` at each corner, chop_core extracted).
+in 4 s with no fallback and reads a mean clip current of 1.18 uA at slow_cold, and the model
+settles within 3.1 %, 0.7 % and 2.9 % of the transistors at slow_cold, tt and fast_hot
+(`signoff sim signoff/crisp_chop.toml model` at each corner, chop_core extracted).
 
 The same cut-off limits the input stage's output current in one direction to the branch current,
-0.5 uA at tt, against the whole tail in the other. The model's tanh clip is symmetric and takes
-the mean of the two limits as i1_max.
+0.5 uA at tt, against the whole tail in the other. The model's tanh clip takes each limit on
+its own side (design review, case T7).
 
 ## Rail check copied into every deck
 
