@@ -17,9 +17,9 @@ Harmonics of the chop frequency at the output, model:
 | harmonic | frequency (kHz) | amplitude (mV peak) |
 |---|---|---|
 | 1 | 20 | 0.7798 |
-| 2 | 40 | 0.001612 |
+| 2 | 40 | 0.001613 |
 | 3 | 60 | 0.02843 |
-| 4 | 80 | 0.0007238 |
+| 4 | 80 | 0.000724 |
 | 5 | 100 | 0.005859 |
 
 The model's noise sources are white and sized from .noise with the choppers static, so the floor is an estimate. The transistors are silent in a transient, so the transistor column has no noise figure. The kit draws a sample's mismatch over every device that a deck holds, so the block decks' draw at this sample, which gives the model its gm-stage offset and so its ripple, need not equal the offset bench's draw.
