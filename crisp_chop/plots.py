@@ -53,7 +53,7 @@ def _settling(run, output):
         whole.plot(at * 1e6, average, label=f"chop-period average, {label}")
         tail.plot(at * 1e6, (average - final) / 0.5 * 100, label=label)
     whole.set_ylabel("out (V)")
-    whole.set_title("50 mV step in gain 10, tt, chopping")
+    whole.set_title("50 mV rising step in gain 10, tt, chopping")
     whole.legend(loc="lower right", fontsize=7)
     tail.axhspan(-0.1, 0.1, color="lightgreen", alpha=0.4, label="0.1 % band")
     tail.set_ylim(-1, 1)

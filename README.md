@@ -46,6 +46,10 @@ bench breaks a loop inside gm_stage and simulates the schematic of chop_in and g
 model rows compare the real-number model with the transistors at each corner. The offset and
 ripple columns give the worst of ten mismatch seeds. Corners are tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 85 C, low R and C).
+The settling rows (settling, settling_ground and settling_top) and gain_10 are for a 50 mV
+rising step, with the output moving from vdd/2 - 0.25 V to vdd/2 + 0.25 V. A falling step
+settles more slowly, and the model table gives the transistors' falling step at 0.3 V beside
+the rising one.
 
 <!-- results table: written by crisp_chop/tables.py from build/signoff/crisp_chop/spec/values.csv; do not edit -->
 

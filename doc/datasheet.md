@@ -91,6 +91,10 @@ junction areas and estimated wire loads. The View column therefore reads schemat
 bench that holds chop_core. The model rows compare the real-number model with the transistors
 at the same corner. The cmfb bench breaks a loop inside gm_stage, so it runs the schematic of
 chop_in and gm_stage.
+The settling rows (settling, settling_ground and settling_top) and gain_10 are for a 50 mV
+rising step, with the output moving from vdd/2 - 0.25 V to vdd/2 + 0.25 V. A falling step
+settles more slowly, and the model table gives the transistors' falling step at 0.3 V beside
+the rising one.
 
 <!-- results table: written by crisp_chop/tables.py from build/signoff/crisp_chop/spec/values.csv; do not edit -->
 
@@ -317,7 +321,7 @@ The open-loop gain falls at 40 dB per decade below the integrator's zero near 98
 20 dB per decade above it, through the unity-gain frequency (transistors, chop_core extracted,
 choppers held in phase 1).
 
-![Gain-10 step at tt, transistors and model](settling.png)
+![Gain-10 rising step at tt, transistors and model](settling.png)
 
 The chop-period average settles with the pole-zero doublet's small, slow tail, which sets the
 0.1 % settling time. The lower plot shows the average's error against the 0.1 % band for the
@@ -390,9 +394,12 @@ figures rest on.
   model bench's parameters of the sign-off run, chop_core extracted), which is a differential
   input of about 40 mV, so a large step slews the integrator for a moment. The
   model carries this clip.
-- The folded input stage can source into n1 only its summing branch current, 0.5 uA at tt, and
-  sink its whole tail, so a large step slews the Miller loop faster in one direction. The
-  settling rows hold at 0 V, 0.3 V and vdd input at every corner.
+- The folded input stage can source into n1 only its summing branch current, 0.47 uA at tt, and
+  sink its whole tail, 2.85 uA (i1_source and i1_sink in the model bench's parameters of the
+  sign-off run, chop_core extracted), so a falling step slews the Miller loop longer than a
+  rising one. The settling rows hold at 0 V, 0.3 V and vdd input at every corner for a rising
+  step. The falling step at 0.3 V input settles in 674 us, 784 us and 550 us at tt, slow_cold
+  and fast_hot (transistors, model bench of the same run), and it was not run at 0 V or vdd.
 - The offset depends on the spacing of phi1's and phi2's falling edges through the gm stage's own
   offset (see Clocking it). The ripple-reduction loop that nulls that offset is not yet built.
 - ngspice drops res_xhigh_po's temperature coefficient, so the gm stage's degeneration does not
