@@ -44,3 +44,11 @@ def test_given_settings_replace_the_defaults():
     assert bench_settings.settings("offset", common=0) == {"common": "0", "below_vdd": "-1", "skew": "0"}
     assert bench_settings.settings("loop", phase=1) == {"common": "0.3", "below_vdd": "-1", "phase": "1"}
     assert bench_settings.settings("cmfb") == {}
+
+
+def test_model_bench_steps_by_the_settle_decks_default():
+    from crisp_chop import model_bench
+
+    step = declared("settle.sp")["input_step"]
+    assert step == "50m"
+    assert model_bench.STEP == 50e-3
