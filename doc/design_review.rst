@@ -522,9 +522,9 @@ from the sign-off run of 2026-12-24 (``make signoff``), with chop_core extracted
      - A shorter run does not settle, because the doublet's tail at slow_cold needs most of
        the 2 ms. The step limit rises from 20 ns to 100 ns instead, which moves no offset by
        more than 0.01 uV and no ripple by more than 0.001 mV on 18 runs (doc/offset_window.md).
-     - The CI time recorded in the README: a clean-clone ``.ci/run`` took 11 min 5 s of wall
-       time and 70.6 CPU-minutes on eight cores, against 25 minutes and 178 CPU-minutes, with
-       no row losing a corner, seed or setting.
+     - A clean-clone ``.ci/run`` of 88ee469 took 11 min 5 s of wall time and 70.6 CPU-minutes
+       on eight cores, against 25 minutes and 178 CPU-minutes, with no row losing a corner, seed
+       or setting.
    * - T7
      - Minor. The model settled a falling step 16.2 % faster than the transistors at tt,
        because gm1's clip took the mean of two unequal limits.

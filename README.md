@@ -212,12 +212,15 @@ make test
 ```
 
 Both commands first install the Python packages of requirements.txt into a local environment,
-.venv, and every make target runs Python from there. `.ci/run` installs the Debian packages
-that it uses (make, patch, python3-venv, iverilog), builds the same environment with
-`make venv`, runs `make test`, draws chop_core and runs both sign-off configurations. On a clean
-clone of commit 88ee469 with an empty HOME on eight cores it took 11 min 5 s of wall time and
-70.6 CPU-minutes (`/usr/bin/time` around `.ci/run`), printed no transient-fallback start and
-ended SIGNOFF PASS for both configurations (2026-12-24).
+.venv, and every make target runs Python from there. `.ci/run` installs the Debian packages that
+it uses (make, patch, python3-venv, iverilog), builds the same environment with `make venv`,
+runs `make test`, draws chop_core and runs both sign-off configurations. On a clean clone of
+commit 58c4522 with an empty HOME on eight cores it took 18 min 39 s of wall time and 111.8
+CPU-minutes (bash's `time` around `.ci/run`), passed 194 tests, printed no transient-fallback
+start and ended SIGNOFF PASS for both configurations (2026-12-24). The three falling-step runs
+of the model bench took 2.8 to 3.0 minutes each there. A clean clone of 88ee469, before that
+row, took 11 min 5 s and 70.6 CPU-minutes in an earlier run; the rest of the difference was not
+traced.
 
 Every bench target first draws chop_core with Magic (`make layout`), because the benches
 simulate its extracted netlist. Every bench has its own target (`make offset CORNER=slow_cold`,
